@@ -39,10 +39,10 @@ vop2 op2 vcm 0
 von2 on2 vcm 0
 
 .control
-save v(vdd) v(vcm) v(ibe) v(iref) v(outp) v(outn) v(xdut.xcore.lp) v(xdut.xcore.ln)
+save v(vdd) v(vcm) v(ibe) v(iref) v(outp) v(outn) v(xdut.xopen.xcore.lp) v(xdut.xopen.xcore.ln)
 tran 20n 50u 0 50n uic
 let ocm = (v(outp) + v(outn)) / 2 - v(vcm)
-let lcm = (v(xdut.xcore.lp) + v(xdut.xcore.ln)) / 2 - v(vcm)
+let lcm = (v(xdut.xopen.xcore.lp) + v(xdut.xopen.xcore.ln)) / 2 - v(vcm)
 let vod = v(outp) - v(outn)
 meas tran ibe_peak_v max v(ibe) from = 0 to = 30u
 meas tran iref_peak_v max v(iref) from = 0 to = 30u

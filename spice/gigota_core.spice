@@ -2,15 +2,19 @@
 * gigota_core.spice        drawn core: OTA1, OTA2, OTA3 and CMFB
 * =============================================================================
 
-.subckt gigota_core INP INN OUTP OUTN VCM TAILG TAILC PLOAD NBIAS TAIL2 VDD VSS
+* Each CM loop's sense node (LCMS, CMS) and amplifier gate (LCMG, CMG) are
+* separate pins, joined one level up, so that the cm bench can open the loops
+* on the netlist that is signed off.
+.subckt gigota_core INP INN OUTP OUTN VCM TAILG TAILC PLOAD NBIAS TAIL2
++ LCMS LCMG CMS CMG VDD VSS
 
 * gm squaring chain
-xota1 INP INN lp ln TAILG TAILC PLOAD NBIAS VDD VSS gigota_ota1
-xota2 lp ln TAIL2 VCM lcms lcms NBIAS VDD VSS gigota_ota2
-xota3 lp ln OUTP OUTN TAILG TAILC pcmfb NBIAS VDD VSS gigota_ota3
+xota1 INP INN lp ln TAILG TAILC PLOAD NBIAS ncas VDD VSS gigota_ota1
+xota2 lp ln TAIL2 VCM LCMS LCMG NBIAS VDD VSS gigota_ota2
+xota3 lp ln OUTP OUTN TAILG TAILC ncas pcmfb NBIAS VDD VSS gigota_ota3
 
 * output common mode
-xcmfb OUTP OUTN VCM cms cms pcmfb NBIAS VDD VSS gigota_cmfb
+xcmfb OUTP OUTN VCM CMS CMG pcmfb NBIAS VDD VSS gigota_cmfb
 
 * estimated wire loads
 * L runs about 60 um across the OTA2 and OTA3 array on metal 2

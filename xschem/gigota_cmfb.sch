@@ -62,32 +62,32 @@ N -550 -100 -550 -65 {lab=as}
 N -550 -65 -550 -30 {lab=as}
 C {devices/lab_pin.sym} -550 -65 0 1 {name=l11 sig_type=std_logic lab=as}
 
-C {sky130_fd_pr/nfet_01v8.sym} -570 0 0 0 {name=MAT L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -570 0 0 0 {name=MAT L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -590 0 -630 0 {lab=NBIAS}
 C {devices/lab_pin.sym} -630 0 0 0 {name=l12 sig_type=std_logic lab=NBIAS}
 N -550 0 -520 0 {lab=VSS}
 C {devices/lab_pin.sym} -520 0 0 1 {name=l13 sig_type=std_logic lab=VSS}
 N -550 30 -550 70 {lab=VSS}
 C {devices/lab_pin.sym} -550 70 3 0 {name=l14 sig_type=std_logic lab=VSS}
-T {amplifier tail 4.7 uA} -640 -45 0 1 0.2 0.2 {layer=4}
+T {amplifier tail 2.4 uA, low gm for the crossover at 10 uA} -640 -45 0 1 0.2 0.2 {layer=4}
 
 T {common-mode sense} -40 -620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 -400 2 1 {name=RA L=215 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 -400 2 1 {name=RA L=2190 model=res_high_po_0p35 spiceprefix=X mult=1}
 N 0 -430 0 -470 {lab=OUTP}
 C {devices/lab_pin.sym} 0 -470 1 0 {name=l15 sig_type=std_logic lab=OUTP}
 N 0 -370 0 -330 {lab=CMS}
 C {devices/lab_pin.sym} 0 -330 3 0 {name=l16 sig_type=std_logic lab=CMS}
 N -20 -400 -50 -400 {lab=VSS}
 C {devices/lab_pin.sym} -50 -400 0 0 {name=l17 sig_type=std_logic lab=VSS}
-T {200 kOhm sense} 150 -405 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/res_high_po_0p35.sym} 500 -400 2 1 {name=RB L=215 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {2 MOhm sense, sets R_out at low I_BE} 150 -405 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 -400 2 1 {name=RB L=2190 model=res_high_po_0p35 spiceprefix=X mult=1}
 N 500 -430 500 -470 {lab=OUTN}
 C {devices/lab_pin.sym} 500 -470 1 0 {name=l18 sig_type=std_logic lab=OUTN}
 N 500 -370 500 -330 {lab=CMS}
 C {devices/lab_pin.sym} 500 -330 3 0 {name=l19 sig_type=std_logic lab=CMS}
 N 480 -400 450 -400 {lab=VSS}
 C {devices/lab_pin.sym} 450 -400 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {200 kOhm sense} 650 -405 0 0 0.2 0.2 {layer=4}
+T {2 MOhm sense} 650 -405 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -100 0 0 {name=CFA model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 N 0 -130 0 -170 {lab=OUTP}
 C {devices/lab_pin.sym} 0 -170 1 0 {name=l21 sig_type=std_logic lab=OUTP}
@@ -102,13 +102,13 @@ C {devices/lab_pin.sym} 500 -30 3 0 {name=l24 sig_type=std_logic lab=CMS}
 T {98 fF} 650 -105 0 0 0.2 0.2 {layer=4}
 
 T {compensation} -40 70 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 220 0 0 {name=CCA model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 220 0 0 {name=CCA model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 N 0 190 0 150 {lab=PCMFB}
 C {devices/lab_pin.sym} 0 150 1 0 {name=l25 sig_type=std_logic lab=PCMFB}
 N 0 250 0 290 {lab=OUTP}
 C {devices/lab_pin.sym} 0 290 3 0 {name=l26 sig_type=std_logic lab=OUTP}
-T {Miller compensation, 510 fF} 150 215 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 220 0 0 {name=CCB model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+T {Miller compensation, 1.15 pF, splits the poles at 10 uA} 150 215 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 220 0 0 {name=CCB model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 N 500 190 500 150 {lab=PCMFB}
 C {devices/lab_pin.sym} 500 150 1 0 {name=l27 sig_type=std_logic lab=PCMFB}
 N 500 250 500 290 {lab=OUTN}

@@ -15,8 +15,9 @@ C {devices/ipin.sym} -1100 -400 0 0 {name=p5 lab=TAILG}
 C {devices/ipin.sym} -1100 -360 0 0 {name=p6 lab=TAILC}
 C {devices/ipin.sym} -1100 -320 0 0 {name=p7 lab=PLOAD}
 C {devices/ipin.sym} -1100 -280 0 0 {name=p8 lab=NBIAS}
-C {devices/iopin.sym} -1120 -240 0 0 {name=p9 lab=VDD}
-C {devices/iopin.sym} -1120 -200 0 0 {name=p10 lab=VSS}
+C {devices/opin.sym} -1120 -240 0 0 {name=p11 lab=NCAS}
+C {devices/iopin.sym} -1120 -200 0 0 {name=p9 lab=VDD}
+C {devices/iopin.sym} -1120 -160 0 0 {name=p10 lab=VSS}
 
 T {cascode bias} -760 -620 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -400 0 0 {name=MPR L=2 W=16 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -27,14 +28,14 @@ C {devices/lab_pin.sym} -760 -400 0 0 {name=l2 sig_type=std_logic lab=PLOAD}
 N -680 -400 -650 -400 {lab=VDD}
 C {devices/lab_pin.sym} -650 -400 0 1 {name=l3 sig_type=std_logic lab=VDD}
 T {I_BE/8 into the cascode bias diode} -770 -445 0 1 0.2 0.2 {layer=4}
-N -680 -370 -680 -300 {lab=ncas}
-N -680 -300 -680 -260 {lab=ncas}
-N -680 -260 -680 -230 {lab=ncas}
-C {devices/lab_pin.sym} -680 -300 0 1 {name=l4 sig_type=std_logic lab=ncas}
+N -680 -370 -680 -300 {lab=NCAS}
+N -680 -300 -680 -260 {lab=NCAS}
+N -680 -260 -680 -230 {lab=NCAS}
+C {devices/lab_pin.sym} -680 -300 0 1 {name=l4 sig_type=std_logic lab=NCAS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -700 -200 0 0 {name=MR L=2 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-N -720 -200 -740 -200 {lab=ncas}
-N -740 -200 -740 -260 {lab=ncas}
-N -740 -260 -680 -260 {lab=ncas}
+N -720 -200 -740 -200 {lab=NCAS}
+N -740 -200 -740 -260 {lab=NCAS}
+N -740 -260 -680 -260 {lab=NCAS}
 N -680 -200 -650 -200 {lab=VSS}
 C {devices/lab_pin.sym} -650 -200 0 1 {name=l5 sig_type=std_logic lab=VSS}
 N -680 -170 -680 -130 {lab=s1}
@@ -66,14 +67,14 @@ N 380 -300 380 -230 {lab=LN}
 C {devices/lab_pin.sym} 380 -300 0 0 {name=l14 sig_type=std_logic lab=LN}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=MCA L=0.5 W=20 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-N -20 -200 -60 -200 {lab=ncas}
-C {devices/lab_pin.sym} -60 -200 0 0 {name=l15 sig_type=std_logic lab=ncas}
+N -20 -200 -60 -200 {lab=NCAS}
+C {devices/lab_pin.sym} -60 -200 0 0 {name=l15 sig_type=std_logic lab=NCAS}
 N 20 -200 50 -200 {lab=VSS}
 C {devices/lab_pin.sym} 50 -200 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {drain cascode, keeps OTA1 conductance off L} -70 -245 0 1 0.2 0.2 {layer=4}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -200 0 1 {name=MCB L=0.5 W=20 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-N 420 -200 460 -200 {lab=ncas}
-C {devices/lab_pin.sym} 460 -200 0 1 {name=l17 sig_type=std_logic lab=ncas}
+N 420 -200 460 -200 {lab=NCAS}
+C {devices/lab_pin.sym} 460 -200 0 1 {name=l17 sig_type=std_logic lab=NCAS}
 N 380 -200 350 -200 {lab=VSS}
 C {devices/lab_pin.sym} 350 -200 0 0 {name=l18 sig_type=std_logic lab=VSS}
 T {drain cascode} 470 -245 0 0 0.2 0.2 {layer=4}

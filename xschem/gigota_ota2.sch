@@ -149,13 +149,13 @@ C {devices/lab_pin.sym} 1300 -30 3 0 {name=l35 sig_type=std_logic lab=LCMS}
 T {32 fF} 1450 -105 0 0 0.2 0.2 {layer=4}
 
 T {compensation} 760 70 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 220 0 0 {name=CCA model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 220 0 0 {name=CCA model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 N 800 190 800 150 {lab=PL}
 C {devices/lab_pin.sym} 800 150 1 0 {name=l36 sig_type=std_logic lab=PL}
 N 800 250 800 290 {lab=LP}
 C {devices/lab_pin.sym} 800 290 3 0 {name=l37 sig_type=std_logic lab=LP}
-T {Miller compensation, 50 fF} 950 215 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 220 0 0 {name=CCB model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+T {Miller compensation, 72 fF} 950 215 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 220 0 0 {name=CCB model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 N 1300 190 1300 150 {lab=PL}
 C {devices/lab_pin.sym} 1300 150 1 0 {name=l38 sig_type=std_logic lab=PL}
 N 1300 250 1300 290 {lab=LN}

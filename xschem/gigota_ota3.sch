@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {=======================================================
-gigota_ota3.sch      OTA3 output pair with PMOS loads
+gigota_ota3.sch      OTA3 output pair, cascodes and loads
 =======================================================} -640 -520 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -600 -360 0 0 {name=p1 lab=LP}
 C {devices/ipin.sym} -600 -320 0 0 {name=p2 lab=LN}
@@ -13,34 +13,55 @@ C {devices/opin.sym} -620 -280 0 0 {name=p3 lab=OUTP}
 C {devices/opin.sym} -620 -240 0 0 {name=p4 lab=OUTN}
 C {devices/ipin.sym} -600 -200 0 0 {name=p5 lab=TAILG}
 C {devices/ipin.sym} -600 -160 0 0 {name=p6 lab=TAILC}
-C {devices/ipin.sym} -600 -120 0 0 {name=p7 lab=PCMFB}
-C {devices/ipin.sym} -600 -80 0 0 {name=p8 lab=NBIAS}
-C {devices/iopin.sym} -620 -40 0 0 {name=p9 lab=VDD}
-C {devices/iopin.sym} -620 0 0 0 {name=p10 lab=VSS}
+C {devices/ipin.sym} -600 -120 0 0 {name=p11 lab=NCAS}
+C {devices/ipin.sym} -600 -80 0 0 {name=p7 lab=PCMFB}
+C {devices/ipin.sym} -600 -40 0 0 {name=p8 lab=NBIAS}
+C {devices/iopin.sym} -620 0 0 0 {name=p9 lab=VDD}
+C {devices/iopin.sym} -620 40 0 0 {name=p10 lab=VSS}
 
-T {loads} 160 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=MPA L=1.5 W=64 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-N 20 -230 20 -270 {lab=VDD}
-C {devices/lab_pin.sym} 20 -270 1 0 {name=l1 sig_type=std_logic lab=VDD}
-N -20 -200 -60 -200 {lab=PCMFB}
-C {devices/lab_pin.sym} -60 -200 0 0 {name=l2 sig_type=std_logic lab=PCMFB}
-N 20 -200 50 -200 {lab=VDD}
-C {devices/lab_pin.sym} 50 -200 0 1 {name=l3 sig_type=std_logic lab=VDD}
-T {load I_BE, L=1.5 keeps the CMFB mirror saturated at 10 uA} -70 -245 0 1 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 1 {name=MPB L=1.5 W=64 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-N 380 -230 380 -270 {lab=VDD}
-C {devices/lab_pin.sym} 380 -270 1 0 {name=l4 sig_type=std_logic lab=VDD}
-N 420 -200 460 -200 {lab=PCMFB}
-C {devices/lab_pin.sym} 460 -200 0 1 {name=l5 sig_type=std_logic lab=PCMFB}
-N 380 -200 350 -200 {lab=VDD}
-C {devices/lab_pin.sym} 350 -200 0 0 {name=l6 sig_type=std_logic lab=VDD}
-T {load} 470 -245 0 0 0.2 0.2 {layer=4}
-N 20 -170 20 -100 {lab=OUTP}
-N 20 -100 20 -30 {lab=OUTP}
-C {devices/lab_pin.sym} 20 -100 0 1 {name=l7 sig_type=std_logic lab=OUTP}
-N 380 -170 380 -100 {lab=OUTN}
-N 380 -100 380 -30 {lab=OUTN}
-C {devices/lab_pin.sym} 380 -100 0 0 {name=l8 sig_type=std_logic lab=OUTN}
+T {loads} 160 -620 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=MPA L=4 W=168 nf=8 mult=1 ad=24.36 as=30.45 pd=170.32 ps=212.9 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 20 -430 20 -470 {lab=VDD}
+C {devices/lab_pin.sym} 20 -470 1 0 {name=l1 sig_type=std_logic lab=VDD}
+N -20 -400 -60 -400 {lab=PCMFB}
+C {devices/lab_pin.sym} -60 -400 0 0 {name=l2 sig_type=std_logic lab=PCMFB}
+N 20 -400 50 -400 {lab=VDD}
+C {devices/lab_pin.sym} 50 -400 0 1 {name=l3 sig_type=std_logic lab=VDD}
+T {load I_BE, L=4 for R_out, W/L=42 for Vdsat under 0.22 V at ss} -70 -445 0 1 0.2 0.2 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -400 0 1 {name=MPB L=4 W=168 nf=8 mult=1 ad=24.36 as=30.45 pd=170.32 ps=212.9 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 380 -430 380 -470 {lab=VDD}
+C {devices/lab_pin.sym} 380 -470 1 0 {name=l4 sig_type=std_logic lab=VDD}
+N 420 -400 460 -400 {lab=PCMFB}
+C {devices/lab_pin.sym} 460 -400 0 1 {name=l5 sig_type=std_logic lab=PCMFB}
+N 380 -400 350 -400 {lab=VDD}
+C {devices/lab_pin.sym} 350 -400 0 0 {name=l6 sig_type=std_logic lab=VDD}
+T {load} 470 -445 0 0 0.2 0.2 {layer=4}
+N 20 -370 20 -300 {lab=OUTP}
+N 20 -300 20 -230 {lab=OUTP}
+C {devices/lab_pin.sym} 20 -300 0 1 {name=l7 sig_type=std_logic lab=OUTP}
+N 380 -370 380 -300 {lab=OUTN}
+N 380 -300 380 -230 {lab=OUTN}
+C {devices/lab_pin.sym} 380 -300 0 0 {name=l8 sig_type=std_logic lab=OUTN}
+
+T {drain cascodes} 160 -250 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=MCA L=0.5 W=60 nf=12 mult=1 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N -20 -200 -60 -200 {lab=NCAS}
+C {devices/lab_pin.sym} -60 -200 0 0 {name=l24 sig_type=std_logic lab=NCAS}
+N 20 -200 50 -200 {lab=VSS}
+C {devices/lab_pin.sym} 50 -200 0 1 {name=l25 sig_type=std_logic lab=VSS}
+T {cascode, OTA1's gate bias, wide for VDS on M3} -70 -245 0 1 0.2 0.2 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -200 0 1 {name=MCB L=0.5 W=60 nf=12 mult=1 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 420 -200 460 -200 {lab=NCAS}
+C {devices/lab_pin.sym} 460 -200 0 1 {name=l26 sig_type=std_logic lab=NCAS}
+N 380 -200 350 -200 {lab=VSS}
+C {devices/lab_pin.sym} 350 -200 0 0 {name=l27 sig_type=std_logic lab=VSS}
+T {cascode} 470 -245 0 0 0.2 0.2 {layer=4}
+N 20 -170 20 -100 {lab=xa}
+N 20 -100 20 -30 {lab=xa}
+C {devices/lab_pin.sym} 20 -100 0 1 {name=l28 sig_type=std_logic lab=xa}
+N 380 -170 380 -100 {lab=xb}
+N 380 -100 380 -30 {lab=xb}
+C {devices/lab_pin.sym} 380 -100 0 0 {name=l29 sig_type=std_logic lab=xb}
 
 T {input pair} 140 -70 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M3A L=1 W=8 nf=5 mult=1 ad=1.392 as=1.392 pd=11.34 ps=11.34 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
