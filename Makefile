@@ -6,6 +6,9 @@ CORNER ?= tt
 TEMP   ?= 27
 VDD    ?= 1.8
 SEED   ?= 0
+RES    ?=
+CAP    ?=
+VIEW   ?= schematic
 
 CELLS    := gigota_ota1 gigota_ota2 gigota_ota3 gigota_cmfb gigota_bias gigota_trim
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -18,7 +21,7 @@ all: netlist
 # -----------------------------------------------------------------------------
 # Netlists from the schematics
 # -----------------------------------------------------------------------------
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/gigota_core.spice
 
 # xschem can exit 0 with a netlist of comments only, so the subckt is checked.
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
@@ -26,16 +29,24 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	$(XSCHEM) -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subckt"; rm -f $@; exit 1; }
 
+# the drawn core with its four leaves, for LVS and sign-off
+CORE_LEAVES := $(patsubst %,build/netlist/%.spice,gigota_ota1 gigota_ota2 gigota_ota3 gigota_cmfb)
+build/netlist/gigota_core.spice: spice/gigota_core.spice $(CORE_LEAVES)
+	cat $(CORE_LEAVES) spice/gigota_core.spice > $@
+
 # -----------------------------------------------------------------------------
 # Simulation
 # -----------------------------------------------------------------------------
-sim: netlist
-	tclsh tcl/sim.tcl $(CORNER) $(TEMP) $(VDD)
+# RES and CAP (typical, high, low) default to the process corner's own.
+PASSIVES = $(if $(RES),--res $(RES)) $(if $(CAP),--cap $(CAP))
+
+sim: netlist $(if $(filter extracted,$(VIEW)),pex)
+	tclsh tcl/sim.tcl $(CORNER) $(TEMP) $(VDD) $(PASSIVES) --view $(VIEW)
 
 trim: netlist
-	@tclsh tcl/header.tcl $(CORNER) 27 $(VDD) $(SEED) > /dev/null
+	@tclsh tcl/header.tcl $(CORNER) 27 $(VDD) $(SEED) $(subst --,-,$(PASSIVES)) > /dev/null
 	@rm -rf build/trim/$(CORNER)_$(SEED) && mkdir -p build/trim/$(CORNER)_$(SEED)
-	@tclsh tcl/header.tcl $(CORNER) 27 $(VDD) $(SEED) > build/trim/$(CORNER)_$(SEED)/header.spice
+	@tclsh tcl/header.tcl $(CORNER) 27 $(VDD) $(SEED) $(subst --,-,$(PASSIVES)) > build/trim/$(CORNER)_$(SEED)/header.spice
 	@cat $(NETLISTS) > build/trim/$(CORNER)_$(SEED)/cells.spice
 	@SIGNOFF_HEADER=build/trim/$(CORNER)_$(SEED)/header.spice \
 	 SIGNOFF_NETLIST=build/trim/$(CORNER)_$(SEED)/cells.spice \

@@ -7,15 +7,31 @@ namespace eval gigota::bench {
     variable cells {gigota_ota1 gigota_ota2 gigota_ota3 gigota_cmfb gigota_bias gigota_trim}
 }
 
-# leaf cell netlists, as make netlist writes them
-proc gigota::bench::netlist {} {
+# Leaf cell netlists as make netlist writes them, or for VIEW extracted the
+# core as make pex extracts it, with the bias and trim leaves.
+proc gigota::bench::netlist {{view schematic}} {
     variable root
     variable cells
+    switch -- $view {
+        schematic {
+            set paths {}
+            set leaves $cells
+        }
+        extracted {
+            set paths [list [file join $root build pex gigota_core.spice]]
+            set leaves {gigota_bias gigota_trim}
+        }
+        default {
+            error "view must be schematic or extracted, got '$view'"
+        }
+    }
+    foreach cell $leaves {
+        lappend paths [file join $root build netlist $cell.spice]
+    }
     set text ""
-    foreach cell $cells {
-        set path [file join $root build netlist $cell.spice]
+    foreach path $paths {
         if {![file isfile $path]} {
-            error "netlist $path is missing (make netlist)"
+            error "netlist $path is missing (make netlist, and make pex for the extracted view)"
         }
         set channel [open $path]
         append text [read $channel]
@@ -24,10 +40,10 @@ proc gigota::bench::netlist {} {
     return $text
 }
 
-# Runs benches/BENCH.sp in FOLDER with HEADER and the leaf cells, sets the
-# .params in PARAMS after the deck's own, and returns the "name = value"
+# Runs benches/BENCH.sp in FOLDER with HEADER and the cells of VIEW, sets
+# the .params in PARAMS after the deck's own, and returns the "name = value"
 # lines of the run and of its post script as a dict.
-proc gigota::bench::run {bench folder header params} {
+proc gigota::bench::run {bench folder header params {view schematic}} {
     variable root
     file delete -force $folder
     file mkdir $folder
@@ -42,10 +58,16 @@ proc gigota::bench::run {bench folder header params} {
     }
     set body [regsub {\n\.end\s*$} $body "\n$overrides.end\n"]
 
+    # the extracted core replaces the deck's own copy
+    if {$view eq "extracted"} {
+        set body [regsub -line {^\.include spice/gigota_core\.spice$} $body "*"]
+    }
+    set cellText [netlist $view]
+
     set channel [open [file join $folder run.sp] w]
     puts $channel [lindex $deck 0]
     puts $channel $header
-    puts $channel [netlist]
+    puts $channel $cellText
     puts -nonewline $channel $body
     close $channel
 

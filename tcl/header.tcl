@@ -5,14 +5,15 @@
 namespace eval gigota::header {
     namespace export text
 
-    # passives by process corner: rescap set, then parameter files
+    # passive corner that each process corner takes unless told otherwise
     variable passives {
-        tt {res_typical cap_typical res_nom  cap_nom}
-        sf {res_typical cap_typical res_nom  cap_nom}
-        fs {res_typical cap_typical res_nom  cap_nom}
-        ss {res_high    cap_high    res_high cap_high}
-        ff {res_low     cap_low     res_low  cap_low}
+        tt {typical typical}
+        sf {typical typical}
+        fs {typical typical}
+        ss {high    high}
+        ff {low     low}
     }
+    variable parameterFiles {typical nom high high low low}
     variable vcm 1.2
 
     # the locked corners: process, temperature, supply
@@ -23,7 +24,7 @@ namespace eval gigota::header {
 # Checks
 # -----------------------------------------------------------------------------
 
-proc gigota::header::Check {corner temp vdd seed} {
+proc gigota::header::Check {corner temp vdd seed res cap} {
     variable passives
     if {![dict exists $passives $corner]} {
         error "CORNER must be one of tt, ss, ff, sf, fs, got '$corner'"
@@ -39,29 +40,71 @@ proc gigota::header::Check {corner temp vdd seed} {
     if {![regexp {^[0-9]+$} $seed]} {
         error "SEED must be a whole number >= 0 (0 for no mismatch), got '$seed'"
     }
+    foreach {name value} [list RES $res CAP $cap] {
+        if {$value ni {typical high low}} {
+            error "$name must be one of typical, high, low, got '$value'"
+        }
+    }
+
+    # the kit pairs typical passives only with each other
+    if {($res eq "typical") != ($cap eq "typical")} {
+        error "RES and CAP must both be typical or both be high or low, got $res and $cap"
+    }
+}
+
+# -----------------------------------------------------------------------------
+# Passive corner
+# -----------------------------------------------------------------------------
+
+# Resistor and capacitor corners: RES and CAP where given, else the process
+# corner's own.
+proc gigota::header::passives {corner {res ""} {cap ""}} {
+    variable passives
+    set pair {typical typical}
+    if {[dict exists $passives $corner]} {
+        set pair [dict get $passives $corner]
+    }
+    if {$res ne ""} { lset pair 0 $res }
+    if {$cap ne ""} { lset pair 1 $cap }
+    return $pair
 }
 
 # -----------------------------------------------------------------------------
 # Header text
 # -----------------------------------------------------------------------------
 
-proc gigota::header::text {corner temp vdd seed {pdk {}}} {
-    variable passives
+# Options: -res and -cap (typical, high, low; by default the process
+# corner's own) and -pdk (the kit's root, by default PDK_ROOT).
+proc gigota::header::text {corner temp vdd seed args} {
+    variable parameterFiles
     variable vcm
-    Check $corner $temp $vdd $seed
+    if {[llength $args] % 2} {
+        error "options come in pairs: $args"
+    }
+    set options [dict create -res "" -cap "" -pdk ""]
+    foreach {key value} $args {
+        if {![dict exists $options $key]} {
+            error "unknown option '$key' (known: -res, -cap, -pdk)"
+        }
+        dict set options $key $value
+    }
+    lassign [passives $corner [dict get $options -res] [dict get $options -cap]] res cap
+    Check $corner $temp $vdd $seed $res $cap
     set seed [scan $seed %d]
 
+    set pdk [dict get $options -pdk]
     if {$pdk eq ""} {
         set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     }
     set kit [file join $pdk sky130A libs.tech combined]
-    lassign [dict get $passives $corner] res cap resParameters capParameters
-    set rescap "${res}__${cap}"
+    set resParameters [dict get $parameterFiles $res]
+    set capParameters [dict get $parameterFiles $cap]
+    set rescap "res_${res}__cap_${cap}"
 
     set files [list \
         continuous/parameters_fet_$corner.spice \
-        continuous/parameters_$resParameters.spice \
-        continuous/parameters_$capParameters.spice \
+        continuous/parameters_res_$resParameters.spice \
+        continuous/parameters_cap_$capParameters.spice \
         continuous/models_global.spice \
         continuous/models_fet.spice \
         continuous/models_bjt.spice \
@@ -100,8 +143,8 @@ proc gigota::header::text {corner temp vdd seed {pdk {}}} {
 # -----------------------------------------------------------------------------
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 4} {
-        puts stderr "usage: tclsh tcl/header.tcl CORNER TEMP VDD SEED"
+    if {[llength $argv] < 4} {
+        puts stderr "usage: tclsh tcl/header.tcl CORNER TEMP VDD SEED ?-res R? ?-cap C?"
         exit 1
     }
     if {[catch {gigota::header::text {*}$argv} result]} {

@@ -5,43 +5,89 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl header.tcl]
 source [file join $root tcl bench.tcl]
+source [file join $root tcl options.tcl]
 
-if {[llength $argv] != 3} {
-    puts stderr "sim: usage: tclsh tcl/sim.tcl CORNER TEMP VDD"
+set usage "usage: tclsh tcl/sim.tcl CORNER TEMP VDD ?--res R? ?--cap C? ?--view schematic|extracted?"
+if {[llength $argv] < 3} {
+    puts stderr "sim: $usage"
     exit 1
 }
 lassign $argv corner temp vdd
 
 set status [catch {
-    set header [gigota::header::text $corner $temp $vdd 0]
-    set base [file join $root build sim ${corner}_${temp}_${vdd}]
+    set options [gigota::options::parse {--res "" --cap "" --view schematic} \
+        [lrange $argv 3 end] $usage]
+    set view [dict get $options --view]
+    set header [gigota::header::text $corner $temp $vdd 0 \
+        -res [dict get $options --res] -cap [dict get $options --cap]]
+    set base [file join $root build sim [join [list $corner $temp $vdd \
+        [dict get $options --res] [dict get $options --cap] $view] _]]
     set common [list "vdd = $vdd" "vcm = 1.2"]
 
-    foreach {name bench extra} {
-        dc     dc     {}
-        ac     ac     {}
-        thd    thd    {}
-        noise  noise  {}
-        supply supply {}
-        cmlow  cm     {ibe=10e-6}
-        cmhigh cm     {ibe=100e-6}
-    } {
+    # device probes need the schematic's names
+    set jobs {
+        dc      dc      {}
+        ac      ac      {}
+        thd     thd     {}
+        noise   noise   {}
+        supply  supply  {}
+        cmlow   cm      {ibe=10e-6}
+        cmhigh  cm      {ibe=100e-6}
+        gainlow gain    {ibe=10e-6}
+        gainhigh gain   {ibe=100e-6}
+    }
+    if {$view eq "schematic"} {
+        lappend jobs hrlow headroom {ibe=10e-6} hrhigh headroom {ibe=100e-6}
+    }
+    foreach {name bench extra} $jobs {
         set run($name) [gigota::bench::run $bench [file join $base $name] \
-            $header [concat $common $extra]]
+            $header [concat $common $extra] $view]
     }
 
-    set lines [list [format "gigota at %s, %s C, %s V (schematic)" $corner $temp $vdd]]
-    foreach {label name figure bench format unit} {
-        "gmT, 50 uA, code 12"      dc     gmt_ms    dc     %10.4f mS
-        "-3 dB frequency, 100 uA"  ac     f3db_mhz  ac     %10.1f MHz
-        "THD, 200 mVpp, 1 MHz"     thd    thd_db    thd    %10.1f dB
-        "output CM error, 10 uA"   cmlow  cm_err_mv cm     %10.1f mV
-        "output CM error, 100 uA"  cmhigh cm_err_mv cm     %10.1f mV
-        "input noise, 1 MHz"       noise  noise_nv  noise  %10.1f nV/rtHz
-        "supply current, 100 uA"   supply itotal_ua supply %10.1f uA
-    } {
+    lassign [gigota::header::passives $corner [dict get $options --res] \
+        [dict get $options --cap]] res cap
+    set lines [list [format "gigota at %s, %s C, %s V, resistors %s, capacitors %s (%s)" \
+        $corner $temp $vdd $res $cap $view]]
+    set rows {
+        "gmT, 50 uA, code 12"          dc       gmt_ms       dc       %10.4f mS
+        "-3 dB frequency, 100 uA"      ac       f3db_mhz     ac       %10.1f MHz
+        "THD, 200 mVpp, 1 MHz"         thd      thd_db       thd      %10.1f dB
+        "output CM error, 10 uA"       cmlow    cm_err_mv    cm       %10.1f mV
+        "output CM error, 100 uA"      cmhigh   cm_err_mv    cm       %10.1f mV
+        "CMFB phase margin, 10 uA"     cmlow    pm_deg       cm       %10.1f deg
+        "CMFB phase margin, 100 uA"    cmhigh   pm_deg       cm       %10.1f deg
+        "L loop phase margin, 10 uA"   cmlow    pm_local_deg cm       %10.1f deg
+        "L loop phase margin, 100 uA"  cmhigh   pm_local_deg cm       %10.1f deg
+        "A0 = gmT R_out, 10 uA"        gainlow  a0_db        gain     %10.1f dB
+        "A0 = gmT R_out, 100 uA"       gainhigh a0_db        gain     %10.1f dB
+        "R_out per side, 10 uA"        gainlow  rout_kohm    gain     %10.0f kOhm
+        "R_out per side, 100 uA"       gainhigh rout_kohm    gain     %10.0f kOhm
+        "C_out per side, 100 uA"       gainhigh cout_ff      gain     %10.0f fF
+        "input noise, 1 MHz"           noise    noise_nv     noise    %10.1f nV/rtHz
+        "supply current, 100 uA"       supply   itotal_ua    supply   %10.1f uA
+    }
+    if {$view eq "schematic"} {
+        lappend rows \
+            "least vds - vdsat, 10 uA"  hrlow  least_headroom_mv headroom %10.1f mV \
+            "least vds - vdsat, 100 uA" hrhigh least_headroom_mv headroom %10.1f mV \
+            "OTA2 peak share, 100 uA"   hrhigh ota2_peak_ratio   headroom %10.3f {}
+        foreach name {hrlow hrhigh} {
+            set least {}
+            dict for {figure value} $run($name) {
+                if {[string match *_headroom_mv $figure]
+                        && ($least eq "" || $value < $least)} {
+                    set least $value
+                }
+            }
+            if {$least eq ""} {
+                error "headroom printed no margin"
+            }
+            dict set run($name) least_headroom_mv $least
+        }
+    }
+    foreach {label name figure bench format unit} $rows {
         set value [gigota::bench::figure $run($name) $figure $bench]
-        lappend lines [format "  %-26s $format %s" $label $value $unit]
+        lappend lines [string trimright [format "  %-30s $format %s" $label $value $unit]]
     }
 } message]
 

@@ -81,6 +81,15 @@ test header-1.5 {skewed corners keep typical passives} -body {
     set result
 } -result {continuous/parameters_fet_sf.spice continuous/parameters_res_nom.spice rescap/res_typical__cap_typical__lin.spice continuous/parameters_fet_fs.spice continuous/parameters_res_nom.spice rescap/res_typical__cap_typical__lin.spice}
 
+test header-1.5.1 {passives against the process corner, both ways} -body {
+    list [lsearch -all -inline -regexp [includes [lindex [header ss -40 1.62 0 -res low -cap low] 1]] {res_|cap_}] \
+        [lsearch -all -inline -regexp [includes [lindex [header ff 85 1.98 0 -res high -cap high] 1]] {res_|cap_}]
+} -result {{continuous/parameters_res_low.spice continuous/parameters_cap_low.spice rescap/res_low__cap_low.spice rescap/res_low__cap_low__lin.spice} {continuous/parameters_res_high.spice continuous/parameters_cap_high.spice rescap/res_high__cap_high.spice rescap/res_high__cap_high__lin.spice}}
+
+test header-1.5.2 {resistors and capacitors may go opposite ways} -body {
+    lsearch -all -inline -regexp [includes [lindex [header tt 27 1.8 0 -res high -cap low] 1]] {rescap}
+} -result {rescap/res_high__cap_low.spice rescap/res_high__cap_low__lin.spice}
+
 test header-1.6 {a seed switches mismatch on} -body {
     lassign [header tt 27 1.8 7] status out err
     list $status [lsearch -all -inline -regexp [split $out "\n"] {MC_MM_SWITCH|seed|^\*}]
@@ -205,12 +214,24 @@ test header-2.8 {fractional seed fails} -body {
 
 test header-2.9 {missing argument fails} -body {
     header tt 27 1.8
-} -result {1 {} {usage: tclsh tcl/header.tcl CORNER TEMP VDD SEED
+} -result {1 {} {usage: tclsh tcl/header.tcl CORNER TEMP VDD SEED ?-res R? ?-cap C?
 }}
 
 test header-2.10 {a kit that is not installed fails} -body {
-    gigota::header::text tt 27 1.8 0 [file join $scratch nokit]
+    gigota::header::text tt 27 1.8 0 -pdk [file join $scratch nokit]
 } -returnCodes error -match glob -result {model file not found: */nokit/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice}
+
+test header-2.10.1 {a passive corner the kit lacks fails} -body {
+    gigota::header::text tt 27 1.8 0 -res typical -cap high
+} -returnCodes error -result {RES and CAP must both be typical or both be high or low, got typical and high}
+
+test header-2.10.2 {an unknown passive corner fails} -body {
+    gigota::header::text tt 27 1.8 0 -res nokit
+} -returnCodes error -result {RES must be one of typical, high, low, got 'nokit'}
+
+test header-2.10.3 {an unknown option fails} -body {
+    gigota::header::text tt 27 1.8 0 -kit nokit
+} -returnCodes error -result {unknown option '-kit' (known: -res, -cap, -pdk)}
 
 test header-2.11 {upper case corner fails} -body {
     lrange [header TT 27 1.8 0] 0 1

@@ -16,7 +16,7 @@ C {devices/iopin.sym} -720 -360 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} -720 -320 0 0 {name=p7 lab=VSS}
 
 T {I_BE input and load bias copy} 40 -620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 20 -400 2 1 {name=RB L=5 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 20 -400 2 1 {name=RB L=3.5 model=res_high_po_1p41 spiceprefix=X mult=1}
 N 20 -430 20 -470 {lab=IBE}
 C {devices/lab_pin.sym} 20 -470 1 0 {name=l1 sig_type=std_logic lab=IBE}
 N 0 -400 -30 -400 {lab=VSS}
@@ -26,12 +26,12 @@ N 20 -370 20 -300 {lab=TAILG}
 N 20 -300 20 -230 {lab=TAILG}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l3 sig_type=std_logic lab=TAILG}
 
-C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MCI L=0.5 W=40 nf=8 mult=1 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MCI L=0.5 W=320 nf=8 mult=1 ad=46.4 as=58 pd=322.32 ps=402.9 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -20 -200 -60 -200 {lab=IBE}
 C {devices/lab_pin.sym} -60 -200 0 0 {name=l4 sig_type=std_logic lab=IBE}
 N 20 -200 50 -200 {lab=VSS}
 C {devices/lab_pin.sym} 50 -200 0 1 {name=l5 sig_type=std_logic lab=VSS}
-T {input cascode, 8 units} -70 -245 0 1 0.2 0.2 {layer=4}
+T {input cascode, 8 times the input W/L: its lower VGS keeps the mirror saturated at 10 uA} -70 -245 0 1 0.2 0.2 {layer=4}
 N 20 -170 20 -100 {lab=yi}
 N 20 -100 20 -30 {lab=yi}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l6 sig_type=std_logic lab=yi}
@@ -58,7 +58,7 @@ N 380 -340 380 -290 {lab=PLOAD}
 N 380 -290 380 -230 {lab=PLOAD}
 C {devices/lab_pin.sym} 380 -290 0 0 {name=l12 sig_type=std_logic lab=PLOAD}
 
-C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 1 {name=MCP L=0.5 W=40 nf=8 mult=1 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 1 {name=MCP L=0.5 W=320 nf=8 mult=1 ad=46.4 as=58 pd=322.32 ps=402.9 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 420 -200 460 -200 {lab=IBE}
 C {devices/lab_pin.sym} 460 -200 0 1 {name=l13 sig_type=std_logic lab=IBE}
 N 380 -200 350 -200 {lab=VSS}

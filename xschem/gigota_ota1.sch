@@ -107,12 +107,12 @@ N 200 135 200 170 {lab=s1}
 C {devices/lab_pin.sym} 200 135 0 1 {name=l25 sig_type=std_logic lab=s1}
 
 T {tail} 300 280 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 180 200 0 0 {name=MTC L=0.5 W=55 nf=11 mult=1 ad=8.7 as=8.7 pd=63.48 ps=63.48 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 180 200 0 0 {name=MTC L=0.5 W=440 nf=11 mult=1 ad=69.6 as=69.6 pd=483.48 ps=483.48 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 160 200 120 200 {lab=TAILC}
 C {devices/lab_pin.sym} 120 200 0 0 {name=l26 sig_type=std_logic lab=TAILC}
 N 200 200 230 200 {lab=VSS}
 C {devices/lab_pin.sym} 230 200 0 1 {name=l27 sig_type=std_logic lab=VSS}
-T {tail cascode, 11 units} 110 155 0 1 0.2 0.2 {layer=4}
+T {tail cascode, 8 times the tail W/L so the tail stays saturated at 10 uA} 110 155 0 1 0.2 0.2 {layer=4}
 N 200 230 200 300 {lab=t1}
 N 200 300 200 370 {lab=t1}
 C {devices/lab_pin.sym} 200 300 0 1 {name=l28 sig_type=std_logic lab=t1}

@@ -85,12 +85,12 @@ N 200 135 200 170 {lab=s3}
 C {devices/lab_pin.sym} 200 135 0 1 {name=l13 sig_type=std_logic lab=s3}
 
 T {tail} 300 280 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 180 200 0 0 {name=MTC L=0.5 W=80 nf=16 mult=1 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 180 200 0 0 {name=MTC L=0.5 W=640 nf=16 mult=1 ad=92.8 as=104.4 pd=644.64 ps=725.22 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 160 200 120 200 {lab=TAILC}
 C {devices/lab_pin.sym} 120 200 0 0 {name=l14 sig_type=std_logic lab=TAILC}
 N 200 200 230 200 {lab=VSS}
 C {devices/lab_pin.sym} 230 200 0 1 {name=l15 sig_type=std_logic lab=VSS}
-T {tail cascode, 16 units} 110 155 0 1 0.2 0.2 {layer=4}
+T {tail cascode, 8 times the tail W/L as in OTA1} 110 155 0 1 0.2 0.2 {layer=4}
 N 200 230 200 300 {lab=t3}
 N 200 300 200 370 {lab=t3}
 C {devices/lab_pin.sym} 200 300 0 1 {name=l16 sig_type=std_logic lab=t3}
