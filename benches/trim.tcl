@@ -165,6 +165,13 @@ proc Start {command deck} {
     set session(count) 0
     set arguments [list {*}$command -D ngbehavior=hsa -D num_threads=1 -D ng_nomodcheck -p $deck]
     cd $folder
+
+    # ngspice takes num_threads from a .spiceinit only, not from -D
+    if {![file exists .spiceinit]} {
+        set init [open .spiceinit w]
+        puts $init "set num_threads=1"
+        close $init
+    }
     if {[catch {open |[list {*}$arguments 2>@1] r+} channel]} {
         fail "cannot start ngspice: $channel"
     }
