@@ -14,7 +14,7 @@ CELLS    := gigota_ota1 gigota_ota2 gigota_ota3 gigota_cmfb gigota_bias gigota_t
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlist sim trim device plots test layout drc lvs pex model-check sweep-ibe datasheet clean
+.PHONY: all netlist sim trim trim-samples device plots test layout drc lvs pex picture model-check sweep-ibe datasheet clean
 
 all: netlist
 
@@ -53,6 +53,13 @@ trim: netlist
 	 SIGNOFF_DIR=build/trim/$(CORNER)_$(SEED) \
 	 tclsh benches/trim.tcl | grep -E '^(code|err_untrim_pct|err_trim_pct) '
 
+# the trim on many mismatch samples, outside CI (runs/trim_samples.txt)
+SAMPLES ?= 200
+JOBS    ?= 6
+trim-samples: netlist
+	tclsh tcl/trim_samples.tcl --corner $(CORNER) --vdd $(VDD) --samples $(SAMPLES) \
+	    --jobs $(JOBS) --csv runs/trim_samples_$(CORNER).csv
+
 device:
 	tclsh tcl/device.tcl
 
@@ -65,18 +72,72 @@ plots: netlist
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 # The suite's closing line is kept in build/tests.log for .ci/run to repeat.
-test: netlist
+# Both configurations run even when the first fails.
+test: netlist layout drc lvs pex
 	@mkdir -p build
 	@tclsh tests/all.tcl > build/tests.log 2>&1; status=$$?; cat build/tests.log; exit $$status
-	signoff run signoff/gigota.toml
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	@status=0; \
+	signoff run signoff/gigota_core.toml || status=1; \
+	signoff run signoff/gigota.toml || status=1; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # -----------------------------------------------------------------------------
-# Not built yet
+# Drawn core
 # -----------------------------------------------------------------------------
-layout drc lvs pex:
-	@echo "make $@: the drawn core (Magic Tcl script) is not built yet"; exit 1
+PDK_ROOT ?= /opt/pdk
+MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_DRC := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
+NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
+CORE_GDS := build/layout/gigota_core.gds
+
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/gigota_core.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	$(MAGIC) layout/gigota_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { echo "make layout: no $@ written, see build/layout/magic.log"; exit 1; }
+	@echo "make layout: $@"
+
+# Magic's full rules, then the kit's KLayout deck on one thread
+drc: $(CORE_GDS)
+	@mkdir -p build/drc
+	$(MAGIC) layout/drc.tcl > build/drc/magic.log 2>&1 || true
+	@grep -E '^  .* [0-9]+$$' build/drc/magic.log || true
+	@grep -E '^magic drc errors = [0-9]+$$' build/drc/magic.log || { echo "make drc: Magic gave no count"; exit 1; }
+	@grep -qx 'magic drc errors = 0' build/drc/magic.log
+	klayout -b -r $(KLAYOUT_DRC) -rd input=$(CURDIR)/$(CORE_GDS) -rd top_cell=gigota_core \
+	    -rd report=$(CURDIR)/build/drc/klayout.lyrdb -rd feol=1 -rd beol=1 -rd offgrid=1 \
+	    -rd thr=1 > build/drc/klayout.log 2>&1
+	@test -s build/drc/klayout.lyrdb || { echo "make drc: KLayout wrote no report"; exit 1; }
+	@items=$$(grep -c '<item>' build/drc/klayout.lyrdb); echo "klayout drc items = $$items"; test $$items -eq 0
+
+# Netgen with the kit's setup. The end dummies (gate, source and drain on
+# one supply) are dropped from the extraction first, since the schematic
+# has none.
+lvs: $(CORE_GDS) build/netlist/gigota_core.spice
+	@rm -rf build/lvs && mkdir -p build/lvs
+	cd build/lvs && MODE=lvs $(MAGIC) ../../layout/extract.tcl > magic.log 2>&1
+	@test -s build/lvs/gigota_core.spice || { echo "make lvs: no extraction, see build/lvs/magic.log"; exit 1; }
+	@awk '!($$1 ~ /^X/ && $$2 == $$3 && $$3 == $$4 && $$4 == $$5)' build/lvs/gigota_core.spice > build/lvs/layout.spice
+	@echo "make lvs: $$(( $$(grep -c '^X' build/lvs/gigota_core.spice) - $$(grep -c '^X' build/lvs/layout.spice) )) shorted dummies dropped"
+	netgen -batch lvs "build/lvs/layout.spice gigota_core" "build/netlist/gigota_core.spice gigota_core" \
+	    $(NETGEN_SETUP) build/lvs/gigota_core.out > build/lvs/netgen.log 2>&1
+	@grep -m1 'Final result' build/lvs/gigota_core.out || { echo "make lvs: netgen gave no result"; exit 1; }
+	@grep -q 'Final result: Circuits match uniquely' build/lvs/gigota_core.out
+	@! grep -q 'Property errors were found' build/lvs/gigota_core.out
+
+# the picture in doc/, committed with its generator
+picture: $(CORE_GDS)
+	klayout -zz -r layout/picture.py -rd gds=$(CORE_GDS) -rd png=doc/gigota_core.png
+	@echo "make picture: doc/gigota_core.png"
+
+# capacitance only, flat, with the schematic's port order
+pex: $(CORE_GDS)
+	@rm -rf build/pex && mkdir -p build/pex
+	cd build/pex && MODE=pex $(MAGIC) ../../layout/extract.tcl > magic.log 2>&1
+	@test -s build/pex/gigota_core.spice || { echo "make pex: no extraction, see build/pex/magic.log"; exit 1; }
+	@awk '/^C/ {count++; value = $$4; sub(/f$$/, "", value); total += value} \
+	    END {printf "make pex: %d capacitors, %.1f fF\n", count, total}' build/pex/gigota_core.spice
 
 model-check:
 	@echo "make model-check: the SystemVerilog model is not built yet"; exit 1

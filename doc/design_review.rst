@@ -26,15 +26,19 @@ rows of signoff/gigota.toml, run at the three locked corners by
      - blocker
      - OTA3 runs from 2 I_BE and I_B2 is near 80 uA, so the peak output is
        half of OTA3's tail and OTA1's peak current half of I_B2.
-     - thd bench: rows thd and thd_mismatch, and the figures out_tail_ratio
-       and ota2_peak_ratio (both at most 0.6).
+     - thd bench: rows thd, thd_mismatch and thd_output_headroom (peak
+       output over 2 I_BE, at most 0.6). OTA2's peak current share needs a
+       device probe, so make sim prints it from the headroom deck on the
+       schematic only.
    * - R2
      - With pfet_01v8 loads a load gate must sit at 0.28 V at ss, -40 C, out
        of reach of an NMOS-input amplifier.
      - blocker
      - Every PMOS is pfet_01v8_lvt.
-     - cm bench: figure headroom_mv, the smallest vds - vdsat of both CM
-       amplifiers and all loads (at least 50 mV).
+     - The headroom deck (make sim, schematic only, because the extracted
+       core renumbers its devices) prints the smallest vds - vdsat of the CM
+       amplifiers, loads, pairs, tails and bias mirror at 10 and 100 uA.
+       Listed in signoff/pending as cm_headroom_extracted.
    * - R3
      - Moderate inversion bends gmT against I_BE by about 15 %.
      - major
@@ -57,7 +61,8 @@ rows of signoff/gigota.toml, run at the three locked corners by
        the same unit. A run of 40 seeds on one unit pair while sizing, outside
        CI, gave a sigma(I)/I of 0.92 % at tt and 1.09 % at ss, -40 C.
      - trim bench: rows trim_step and trim_step_corners, 20 mismatch
-       samples. The 200-sample run outside CI is not done yet.
+       samples, and the 200-sample run outside CI (runs/trim_samples.txt,
+       make trim-samples), where the step misses 1.499 % in 13 samples.
    * - R6
      - Both CM loops are unstable as budgeted.
      - major
@@ -107,10 +112,85 @@ margin with 0.5 pF and 6.6 degrees with 32 pF, against 67 degrees with the
 Miller capacitors of 0.51 pF. With sources at VCM on the outputs, the supply
 bench read 510 uA at I_BE = 100 uA, against 657 uA with the next-stage load.
 
-2 Checked and found sound
+2 Findings on the first build
+=============================
+
+The first build was then read as a designer would read it at a design
+review, with cases of gm-C use that no row covers run on its netlists, and
+the plan revised for these findings was read again by a reviewer with no part
+in the design. The table keeps each finding with what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The integrator DC gain gmT R_out is about 20 dB at 10 uA, so a
+       second-order section of Q = 5 is off by about 100 %.
+     - major
+     - OTA3's drains are cascoded, its loads are 168/4, and the output sense
+       resistors are 2 MOhm.
+     - gain bench: own rows dc_gain_low (at least 34 dB at 10 uA) and
+       dc_gain_high (at least 40 dB at 100 uA), on the extracted core.
+       make sim prints R_out and C_out per side.
+   * - R13
+     - Longer loads put several pF on PCMFB and leave the CMFB loop under
+       55 degrees at 10 uA.
+     - major
+     - The CMFB amplifier runs at half its tail current with 1.15 pF Miller
+       capacitors; the L loop has 72 fF.
+     - cm bench: rows cmfb_phase_margin and local_cm_phase_margin at 10 and
+       100 uA on the extracted core, and the crossing record.
+   * - R14
+     - The cm bench measures a copy of the core, not the signed-off one.
+     - major
+     - The core has the pins LCMS, LCMG, CMS and CMG, gigota joins them, and
+       the cm bench opens both loops there through gigota_open. Only
+       spice/gigota_core.spice defines gigota_core.
+     - cm bench on the extracted core.
+   * - R15
+     - Device probes in the thd and cm benches cannot run on the extracted
+       core.
+     - major
+     - The benches that locked rows read probe only labelled nets (lp, ln)
+       and bench sources. The thd headroom row divides the peak output by
+       2 I_BE from the bench. Device margins and OTA2's current share moved
+       to the headroom deck, run by make sim on the schematic.
+     - every locked row on the extracted core; the schematic-only figures
+       are listed in signoff/pending.
+   * - R16
+     - The crossings were not run, and make sim could not set the resistor
+       and capacitor corners.
+     - major
+     - make sim and make trim take RES and CAP, and make sim prints both
+       phase margins and A0 at 10 and 100 uA.
+     - runs/crossings.txt; the failing case (A0 at 85 C and 1.62 V) is
+       listed in signoff/pending.
+   * - R17
+     - gmT's exponent in I_B2 falls as the code rises, so the trim span and
+       step rows leave no room for the ratio.
+     - major
+     - Waits until the whole specification is built.
+     - rows trim_span_down and trim_step, pending with three recorded
+       attempts, and runs/trim_samples.txt.
+   * - R18
+     - gmT moves 2.2 % over the supply range and about -2300 ppm/C.
+     - minor
+     - No change; the datasheet states both.
+     - the datasheet's supply and temperature figures, not built yet.
+
+3 Checked and found sound
 =========================
 
 The review also checked the gmT formula and its sign convention, the DC
 levels with L and the outputs at 1.2 V, the tail headroom at the slow corner,
 the L and input poles, the binary search with one non-monotonic step, and the
-CI time budget. These need no test of their own beyond the rows above.
+CI time budget. These need no test of their own beyond the rows above. The
+review of the first build also found two macros on one I_BE tracking within
+2 %, a supply step and a trim code step that settle without latching, and
+room for OTA3's drain cascodes at 1.62 V.

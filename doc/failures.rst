@@ -2,9 +2,10 @@
 Design failures
 ==============================================================================
 
-Each failure met while building the first transistor-level gigota is kept
-here with its cause and its fix. Figures are from schematic netlists at the
-typical corner unless another corner is named.
+Each failure met while building gigota is kept here with its cause and its
+fix. Figures are from schematic netlists at the typical corner unless another
+corner or the extracted core is named. Sections 1.7 to 1.12 come from the
+repairs that followed the review of the first build.
 
 1 Circuit
 =========
@@ -96,6 +97,92 @@ amplifier now has a 4/4 pair, an 8/2 mirror for a low VDSAT, a 4.7 uA tail
 and 510 fF Miller capacitors, and the OTA3 loads have L = 1.5 um so that the
 mirror stays saturated. The error is now within 10 mV over corners and
 mismatch.
+
+1.7 Integrator gain of 20 dB at 10 uA
+-------------------------------------
+
+With each output into a large capacitor and no DC load, A0 = gmT R_out was
+about 20 dB at 10 uA and 32 dB at 100 uA. R_out per side was set by the
+200 kOhm output sense resistors, OTA3's bare NMOS drains and its 1.5 um PMOS
+loads. OTA3's drains are now cascoded from OTA1's cascode gate NCAS, the
+loads are 168/4, and the sense resistors are 2 MOhm. A scan of the load
+length (2, 3 and 4 um at W/L 43) and the sense value (1 and 2 MOhm) with the
+gain bench showed that only 4 um with 2 MOhm keeps 34 dB at 10 uA at the slow
+corner with margin (36.4 dB, against 34.8 dB at 3 um). The slow corner sets
+the 100 uA figure (42.1 dB), because the loads have 0.42 V at 1.62 V.
+
+1.8 gmT lowered by the OTA3 cascodes
+------------------------------------
+
+With the drain cascodes in place gmT at 50 uA fell from 0.498 to 0.481 mS,
+because OTA3's pair lost VDS and moved toward the edge of saturation. Wider
+cascodes (60 um instead of 30 um) give back part of it (0.488 mS). The rest
+lies well inside the trim range, and the untrimmed code is unchanged.
+
+1.9 CMFB loop at 48 degrees with the long loads
+-----------------------------------------------
+
+The 168/4 loads put about 5 pF on PCMFB, and the CMFB loop's phase margin at
+the fast corner and 10 uA fell from 64.7 to 47.9 degrees. A 1/16 amplifier
+pair (the same area, 2.5 times less gm) gave 66.7 degrees but raised the
+output CM error over 20 mismatch samples to 25.7 mV, because the mirror's
+mismatch is referred to the input through the lower gm. The pair is back at
+4/4, its tail is halved to 2.4 uA, and the Miller capacitors are 24 x 24 um
+(1.15 pF), which gives 63.7 degrees at the fast corner and 10 uA and an
+output CM error within 11 mV over mismatch. The Miller capacitors add to the
+output capacitance, which is now about 1.4 pF per side.
+
+1.10 L loop under 60 degrees
+----------------------------
+
+The L loop had 57.2 degrees at the fast corner and 10 uA. Miller capacitors
+of 6 x 6 um (72 fF) instead of 5 x 5 um gave 66.2 degrees there, and a longer
+amplifier pair (12 um) alone gave 58.7 degrees. Section 1.13 then moved these
+capacitors off L.
+
+1.11 Tail mirror in triode at 10 uA
+-----------------------------------
+
+The self-biased cascode mirror holds its bottom devices at I_BE RB plus the
+VGS difference of the two devices, which is 30 mV at 10 uA, under their
+vdsat of 56 mV. At the fast corner the tails were also in triode at 100 uA
+(vds - vdsat of -29 mV). Every tail cascode and the bias cell's input and
+load-copy cascodes are now eight times the tail's W/L at L = 0.5 um, so their
+VGS in weak inversion is about 50 mV lower, and RB is 3.5 um long. The
+mirror and the tails keep 26 mV or more above vdsat at 10 uA and 45 mV or
+more at 100 uA over the locked corners (headroom deck, make sim). A cascode
+of four times the W/L left only 7 mV at 10 uA; shorter cascodes (0.25 um)
+made it worse, because their threshold rises.
+
+1.12 Integrator gain at 85 C and 1.62 V
+---------------------------------------
+
+At the crossings that pair the hot corner with the low supply (ff and ss at
+85 C and 1.62 V), A0 at 100 uA is 31.5 and 33.8 dB on the schematic, under
+the own row's 40 dB, which holds at the locked corners. The OTA3 loads have
+0.42 V there and their vdsat rises to 0.32 V at 85 C, so their output
+conductance doubles. Loads of W/L 63 to 84 (252/3, 294/3.5 and 336/4) were
+tried and gave 36.1 to 37.0 dB at ff, 85 C, 1.62 V, and 336/4 lowered the CMFB
+phase margin to 60.7 degrees. The case is listed in signoff/pending with its
+figure.
+
+1.13 Bandwidth of 109 MHz on the extracted core
+-----------------------------------------------
+
+The first extraction of the drawn core cut the -3 dB frequency at 100 uA from
+173 to 113 MHz at tt and to 109 MHz at the fast corner, and at the crossings
+with high resistors and capacitors it fell to 91 and 98 MHz. The L pole set
+it: the drawn wires add about 76 fF per side to L and 14 fF between LP and
+LN, on top of the L loop's Miller capacitors (72 fF per side), which load L
+for differential signals because PL is quiet then. The Miller capacitors now
+run from PL to the sense node LCMS, which carries only the common mode, so
+they act on the loop alone. On the schematic the bandwidth rose from 173 to
+262 MHz at tt. Capacitors of 4, 6, 8 and 10 um were tried on the schematic
+and gave 34, 61, 76 and 81 degrees at the fast corner and 10 uA; 6 um was
+kept, because a 7 um pair does not fit beside the L riser in the layout. The
+same change in the CMFB (Miller capacitors to CMS) gave only 8 to 39 degrees
+at the fast corner and 10 uA, so the CMFB keeps its capacitors on the
+outputs.
 
 2 Trim range and step
 =====================

@@ -107,7 +107,7 @@ N 200 135 200 170 {lab=s1}
 C {devices/lab_pin.sym} 200 135 0 1 {name=l25 sig_type=std_logic lab=s1}
 
 T {tail} 300 280 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 180 200 0 0 {name=MTC L=0.5 W=440 nf=11 mult=1 ad=69.6 as=69.6 pd=483.48 ps=483.48 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 180 200 0 0 {name=MTC L=0.5 W=440 nf=22 mult=1 ad=63.8 as=69.6 pd=446.38 ps=486.96 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 160 200 120 200 {lab=TAILC}
 C {devices/lab_pin.sym} 120 200 0 0 {name=l26 sig_type=std_logic lab=TAILC}
 N 200 200 230 200 {lab=VSS}

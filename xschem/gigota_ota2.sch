@@ -152,12 +152,12 @@ T {compensation} 760 70 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 220 0 0 {name=CCA model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 N 800 190 800 150 {lab=PL}
 C {devices/lab_pin.sym} 800 150 1 0 {name=l36 sig_type=std_logic lab=PL}
-N 800 250 800 290 {lab=LP}
-C {devices/lab_pin.sym} 800 290 3 0 {name=l37 sig_type=std_logic lab=LP}
-T {Miller compensation, 72 fF} 950 215 0 0 0.2 0.2 {layer=4}
+N 800 250 800 290 {lab=LCMS}
+C {devices/lab_pin.sym} 800 290 3 0 {name=l37 sig_type=std_logic lab=LCMS}
+T {compensation to the sense node, 72 fF each: common mode only, so L carries no Miller load} 950 215 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 220 0 0 {name=CCB model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 N 1300 190 1300 150 {lab=PL}
 C {devices/lab_pin.sym} 1300 150 1 0 {name=l38 sig_type=std_logic lab=PL}
-N 1300 250 1300 290 {lab=LN}
-C {devices/lab_pin.sym} 1300 290 3 0 {name=l39 sig_type=std_logic lab=LN}
-T {Miller compensation} 1450 215 0 0 0.2 0.2 {layer=4}
+N 1300 250 1300 290 {lab=LCMS}
+C {devices/lab_pin.sym} 1300 290 3 0 {name=l39 sig_type=std_logic lab=LCMS}
+T {compensation} 1450 215 0 0 0.2 0.2 {layer=4}

@@ -85,7 +85,7 @@ N 200 135 200 170 {lab=s3}
 C {devices/lab_pin.sym} 200 135 0 1 {name=l13 sig_type=std_logic lab=s3}
 
 T {tail} 300 280 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 180 200 0 0 {name=MTC L=0.5 W=640 nf=16 mult=1 ad=92.8 as=104.4 pd=644.64 ps=725.22 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 180 200 0 0 {name=MTC L=0.5 W=640 nf=32 mult=1 ad=92.8 as=98.6 pd=649.28 ps=689.86 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 160 200 120 200 {lab=TAILC}
 C {devices/lab_pin.sym} 120 200 0 0 {name=l14 sig_type=std_logic lab=TAILC}
 N 200 200 230 200 {lab=VSS}

@@ -1,0 +1,48 @@
+* core: gmT of the drawn core with the schematic bias and trim cells
+* =============================================================================
+* core.sp                  gmT at 50 uA and the untrimmed code, core alone
+* =============================================================================
+
+* The analog configuration lists the core alone, so the bias and trim cells
+* come from their netlists here.
+.param vdd = 1.8 vcm = 1.2 ibe = 50e-6
+.option reltol = 1e-6 abstol = 1e-14
+.include build/netlist/gigota_bias.spice
+.include build/netlist/gigota_trim.spice
+.include spice/gigota_core.spice
+.include spice/gigota.spice
+
+* supplies and bias currents
+vdd  vdd  0 {vdd}
+vcm  vcm  0 {vcm}
+ibe  vdd  ibe  {ibe}
+iref vdd  iref 10u
+
+* untrimmed code 12 (01100)
+vt4 t4 0 0
+vt3 t3 0 {vdd}
+vt2 t2 0 {vdd}
+vt1 t1 0 0
+vt0 t0 0 0
+
+* inputs from 500 ohm, outputs into sources at VCM
+vip ip0 vcm 0.025
+vin in0 vcm -0.025
+rip ip0 inp 500
+rin in0 inn 500
+vop outp vcm 0
+von outn vcm 0
+
+xdut inp inn outp outn vcm ibe iref t4 t3 t2 t1 t0 vdd 0 gigota
+
+.control
+op
+let ipos = i(vop) - i(von)
+alter vip dc = -0.025
+alter vin dc = 0.025
+op
+let ineg = i(vop) - i(von)
+let gmt_ms = (op1.ipos - ineg) / 0.1 * 1000
+echo "gmt_ms = $&gmt_ms"
+.endc
+.end
