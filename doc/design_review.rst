@@ -66,9 +66,9 @@ rows of signoff/gigota.toml, run at the three locked corners by
    * - R6
      - Both CM loops are unstable as budgeted.
      - major
-     - Each amplifier is slow and compensated by Miller capacitors from its
-       output to both nodes that it controls, with feedforward capacitors
-       across the sense resistors.
+     - Each amplifier is slow and compensated from its output, the CMFB by
+       Miller capacitors to both outputs and the L loop by capacitors to its
+       sense node, with feedforward capacitors across the sense resistors.
      - cm bench: rows cmfb_phase_margin and local_cm_phase_margin, by Tian's
        method at the loop's own operating point.
    * - R7
@@ -81,7 +81,7 @@ rows of signoff/gigota.toml, run at the three locked corners by
      - major
      - The startup bench uses the cm bench's load and no output source.
      - startup bench: row startup, and the planted fault
-       cmfb_inputs_swapped on row output_cm.
+       cmfb_pair_swapped_layout on rows output_cm and startup.
    * - R9
      - The IBE pin has no DC path early in the supply ramp.
      - minor
@@ -92,9 +92,10 @@ rows of signoff/gigota.toml, run at the three locked corners by
    * - R10
      - A dominant pole at the CM amplifier outputs needs hundreds of pF.
      - major
-     - Miller capacitors from each amplifier output to both nodes it
-       controls, with a low amplifier gm. The L loop's 50 fF Miller
-       capacitors count in the capacitance of L.
+     - Miller capacitors from the CMFB output to both outputs, with a low
+       amplifier gm. The L loop's capacitors first ran to L as well and cut
+       the extracted bandwidth to 109 MHz, so they now run to the sense node
+       LCMS, which carries only the common mode.
      - cm bench phase margins, and the ac bench (row bandwidth), which sees
        the Miller capacitance on L.
    * - R11
@@ -143,7 +144,8 @@ in the design. The table keeps each finding with what covers it now.
        55 degrees at 10 uA.
      - major
      - The CMFB amplifier runs at half its tail current with 1.15 pF Miller
-       capacitors; the L loop has 72 fF.
+       capacitors. The L loop's 72 fF capacitors run from its amplifier
+       output to the sense node, so they no longer load L.
      - cm bench: rows cmfb_phase_margin and local_cm_phase_margin at 10 and
        100 uA on the extracted core, and the crossing record.
    * - R14

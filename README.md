@@ -26,7 +26,7 @@ its slope is trimmed in production.
                    |  OTA2   |<- I_B2    |  CMFB   |<- VCM
                    | + L CM  |<- VCM     +---------+
                    +---------+
-   core: OTA1, OTA2 with its CM loop, OTA3, CMFB
+   core (drawn): OTA1, OTA2 with its CM loop, OTA3, CMFB
 ```
 
 ## 2 Pins
@@ -46,26 +46,29 @@ The top cell `gigota` has the pins below, in this order.
 ## 3 Cells
 
 Each leaf cell is an xschem schematic in xschem/, netlisted by `make
-netlist`. The core and top levels are hand-written SPICE in spice/. The table
-lists the cells and their ports in subcircuit order.
+netlist`. The core and top levels are hand-written SPICE in spice/. The core
+is also drawn, by one Magic script (layout/gigota_core.tcl), and every
+sign-off row simulates its extraction. The bias and trim cells stay
+schematic. The table lists the cells and their ports in subcircuit order.
 
 | Cell | Contents | Ports |
 |---|---|---|
-| gigota_ota1 | input pair (nfet_01v8_lvt 5.2/1), drain cascodes with their bias diode, cascoded tail of 1.375 I_BE, PMOS loads | INP INN LP LN TAILG TAILC PLOAD NBIAS VDD VSS |
-| gigota_ota2 | diode-connected pair (2 units), PMOS loads, 200 kOhm sense, compensated CM amplifier of L | LP LN TAIL VCM LCMS LCMG NBIAS VDD VSS |
-| gigota_ota3 | pair of 5 units, cascoded tail of 2 I_BE, PMOS loads | LP LN OUTP OUTN TAILG TAILC PCMFB NBIAS VDD VSS |
-| gigota_cmfb | 200 kOhm sense, compensated five-transistor error amplifier | OUTP OUTN VCM CMS CMG PCMFB NBIAS VDD VSS |
+| gigota_ota1 | input pair (nfet_01v8_lvt 5.2/1), drain cascodes with their bias diode, cascoded tail of 1.375 I_BE, PMOS loads | INP INN LP LN TAILG TAILC PLOAD NBIAS NCAS VDD VSS |
+| gigota_ota2 | diode-connected pair (2 units), PMOS loads, 200 kOhm sense, CM amplifier of L compensated to the sense node | LP LN TAIL VCM LCMS LCMG NBIAS VDD VSS |
+| gigota_ota3 | pair of 5 units, drain cascodes on OTA1's NCAS, cascoded tail of 2 I_BE, 168/4 PMOS loads | LP LN OUTP OUTN TAILG TAILC NCAS PCMFB NBIAS VDD VSS |
+| gigota_cmfb | 2 MOhm sense, five-transistor error amplifier with Miller capacitors to the outputs | OUTP OUTN VCM CMS CMG PCMFB NBIAS VDD VSS |
 | gigota_bias | IBE input with self-biased cascode mirror, PMOS load bias, amplifier bias from NREF | IBE NREF TAILG PLOAD NBIAS VDD VSS |
 | gigota_trim | IREF input (exports NREF), base leg of 31 units and binary legs of 1 to 16 units with switches | IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TAIL NREF VDD VSS |
-| gigota_core | ota1, ota2, ota3 and cmfb, with estimated wire loads | INP INN OUTP OUTN VCM TAILG TAILC PLOAD NBIAS TAIL2 VDD VSS |
-| gigota | core, bias and trim, with estimated wire loads | the pins of section 2 |
+| gigota_core | ota1, ota2, ota3 and cmfb, drawn | INP INN OUTP OUTN VCM TAILG TAILC PLOAD NBIAS TAIL2 LCMS LCMG CMS CMG VDD VSS |
+| gigota_open | core, bias and trim with both CM loops open at the core's seam pins, and estimated wire loads on the bias lines | the pins of section 2 before VDD, then LCMS LCMG CMS CMG VDD VSS |
+| gigota | gigota_open with LCMS joined to LCMG and CMS to CMG | the pins of section 2 |
 
 The IBE pin is the gate of every tail cascode (TAILC), and OTA1's cascode
-gate is made inside OTA1 from its own source node, so the bias cell exports
-neither a separate cascode bias nor NCAS. Each CM loop has its sense node
-and its amplifier gate on separate ports, which the core joins. The cm bench
-uses that seam to measure each loop's gain by Tian's method at its own
-operating point (benches/cm_probe.spice).
+gate NCAS is made inside OTA1 from its own source node and also biases
+OTA3's drain cascodes. Each CM loop has its sense node and its amplifier
+gate on separate core pins, which gigota joins, so the cm bench opens each
+loop on the signed-off netlist and measures its gain by Tian's method at the
+loop's own operating point. Only spice/gigota_core.spice defines gigota_core.
 
 Three choices differ from the first plan, each for a reason that the runs
 showed. OTA1's tail is 1.375 I_BE, because its pair needs an overdrive near
@@ -74,53 +77,102 @@ showed. OTA1's tail is 1.375 I_BE, because its pair needs an overdrive near
 to OTA1's and OTA3's tails to straighten gmT at low I_BE. The trim base leg
 has 31 units, so I_B2 is 71.7 uA at the untrimmed code 12, because gmT falls
 as I_B2 to the power 0.44 to 0.46 on the whole macro rather than 0.5
-(doc/failures.rst, section 2).
+(doc/failures.rst, section 2). The tail cascodes are eight times the tail's
+W/L, so the mirror stays saturated at I_BE = 10 uA (section 1.11).
+
+The drawn core is 231.5 x 102.0 um (23,619 um2 as sign-off measures it). A
+row of PMOS loads in one n-well lies on top, then the NMOS row with the
+CM amplifiers, OTA1's cascodes, the array of OTA2 and OTA3 units and OTA3's
+cascodes, then the input pair and the tails, and the resistors and Miller
+capacitors along the bottom. Every matched pair is common-centroid (dummy A
+B B A dummy) except OTA2's CM amplifier pair, whose 0.5 um devices are too
+narrow to split, so it is drawn dummy A B dummy. OTA2's and OTA3's 14 units
+lie in one row of 17 equal cells (D a b A B a b b D a b a B A a b D), with
+the centroid of every device on the middle dummy. The picture below is
+written by `make picture` (layout/picture.py).
+
+![drawn core](doc/gigota_core.png)
 
 ## 4 Results
 
 The table below gives the worst value of each binding row of the
-specification over the three locked corners (tt 1.8 V 27 C, slow ss 1.62 V
--40 C, fast ff 1.98 V 85 C) and over the fixed-seed mismatch samples where
-the row asks for them. Every figure comes from the schematic netlists, made
-by `signoff run signoff/gigota.toml` on 2026-12-24 (build/signoff/gigota/spec/values.csv).
-No figure comes from an extracted layout or from the model yet.
+specification and of the own rows over the three locked corners (tt 1.8 V
+27 C, slow ss 1.62 V -40 C with resistors and capacitors high, fast ff
+1.98 V 85 C with them low) and over the fixed-seed mismatch samples where the
+row asks for them. Every figure comes from `signoff run signoff/gigota.toml`
+on 2026-12-25 at commit a0466a9 (build/signoff/gigota/spec/values.csv), which
+simulates the core as extracted from its layout by Magic, with the bias and
+trim cells from their schematics. Sign-off labels such a mixed netlist
+"schematic" in its table because two cells are not drawn. No figure comes
+from the model, which is not built yet.
 
 | Figure | Limit | Worst value | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| gmT at 50 uA, code 12, tt | 0.425 to 0.575 mS | 0.498 mS | tt | schematic | met |
-| gmT at 50 uA, code 12, 27 C | 0.425 to 0.575 mS | 0.488 mS | slow | schematic | met |
-| gmT after trim | +/-2 % | 0.34 % | fast | schematic | met |
-| gmT after trim, 20 samples | +/-2 % | -0.52 % | tt, sample 11 | schematic | met |
-| untrimmed gmT, 20 samples | +/-15 % | -2.05 % | tt, sample 7 | schematic | met |
-| trim span up | at least 15 % | 16.14 % | tt | schematic | met |
-| trim span down | at most -15 % | -14.77 % | fast | schematic | **missed, pending** |
-| largest trim step, 20 samples | at most 1.499 % | 1.507 % | tt, sample 16 | schematic | **missed, pending** |
-| largest trim step, corners | at most 1.499 % | 1.490 % | fast | schematic | met |
-| linearity, 25 to 100 uA | at most 5 % | 3.83 % | fast | schematic | met |
-| linearity, 10 to 100 uA (stretch) | at most 5 % | 14.0 % | slow | schematic | missed, gates nothing |
-| -3 dB frequency at 100 uA | at least 100 MHz | 182 MHz | fast | schematic, not yet extracted | met on the schematic |
-| -3 dB frequency at 100 uA (stretch) | at least 250 MHz | 182 MHz | fast | schematic | missed, gates nothing |
-| THD, 200 mVpp, 1 MHz, 100 uA | at most -40 dB | -49.6 dB | slow | schematic | met |
-| THD, 10 samples | at most -40 dB | -50.7 dB | tt, sample 7 | schematic | met |
-| output CM error, 10 and 100 uA | +/-30 mV | -2.1 mV | fast, 100 uA | schematic | met |
-| output CM error, 20 samples | +/-30 mV | -10.0 mV | tt, 100 uA, sample 15 | schematic | met |
-| CMFB phase margin | at least 55 deg | 64.7 deg | fast, 10 uA | schematic | met |
-| L CM loop phase margin | at least 55 deg | 57.6 deg | fast, 10 uA | schematic | met |
-| output CM error after a supply ramp | +/-30 mV | -2.1 mV | fast, 100 uA | schematic | met |
-| supply current at 100 uA, code 16 | at most 800 uA | 657 uA | tt | schematic | met |
+| gmT at 50 uA, code 12, tt | 0.425 to 0.575 mS | 0.480 mS | tt | extracted core | met |
+| gmT at 50 uA, code 12, 27 C | 0.425 to 0.575 mS | 0.463 mS | slow | extracted core | met |
+| gmT after trim | +/-2 % | 0.35 % | slow | extracted core | met |
+| gmT after trim, 20 samples | +/-2 % | -0.55 % | tt, sample 19 | extracted core | met |
+| untrimmed gmT, 20 samples | +/-15 % | -5.68 % | tt, sample 3 | extracted core | met |
+| trim span up | at least 15 % | 16.11 % | tt | extracted core | met |
+| trim span down | at most -15 % | -14.74 % | fast | extracted core | **missed, pending** |
+| largest trim step, 20 samples | at most 1.499 % | 1.514 % | tt, sample 14 | extracted core | **missed, pending** |
+| largest trim step, corners | at most 1.499 % | 1.487 % | fast | extracted core | met |
+| linearity, 25 to 100 uA | at most 5 % | 3.44 % | slow | extracted core | met |
+| linearity, 10 to 100 uA (stretch) | at most 5 % | 13.9 % | slow | extracted core | missed, gates nothing |
+| -3 dB frequency at 100 uA | at least 100 MHz | 150 MHz | fast | extracted core | met |
+| -3 dB frequency at 100 uA (stretch) | at least 250 MHz | 150 MHz | fast | extracted core | missed, gates nothing |
+| THD, 200 mVpp, 1 MHz, 100 uA | at most -40 dB | -50.3 dB | slow | extracted core | met |
+| THD, 10 samples | at most -40 dB | -49.5 dB | tt, sample 9 | extracted core | met |
+| output CM error, 10 and 100 uA | +/-30 mV | -3.8 mV | fast, 100 uA | extracted core | met |
+| output CM error, 20 samples | +/-30 mV | -6.4 mV | tt, 100 uA, sample 12 | extracted core | met |
+| CMFB phase margin | at least 55 deg | 63.4 deg | fast, 10 uA | extracted core | met |
+| L CM loop phase margin | at least 55 deg | 58.6 deg | fast, 10 uA | extracted core | met |
+| output CM error after a supply ramp | +/-30 mV | -3.8 mV | fast, 100 uA | extracted core | met |
+| supply current at 100 uA, code 16 | at most 800 uA | 656 uA | tt | extracted core | met |
 | model against transistors | at most 3 % | not built | | model | pending |
+| peak output over 2 I_BE at the THD point (own) | at most 0.6 | 0.532 | slow | extracted core | met |
+| A0 = gmT R_out at 10 uA (own) | at least 34 dB | 36.1 dB | slow | extracted core | met |
+| A0 = gmT R_out at 100 uA (own) | at least 40 dB | 42.0 dB | slow | extracted core | met |
+| peak V(IBE) during the supply ramp (own) | at most 1 V | 0.891 V | slow, 100 uA | extracted core | met |
+| peak V(IREF) during the supply ramp (own) | at most 1 V | 0.898 V | slow, 10 uA | extracted core | met |
+| gmT of the core alone (gigota_core.toml) | 0.425 to 0.575 mS | met at all three corners | | extracted core | met |
 
-`make sim CORNER=tt TEMP=27 VDD=1.8` on the same netlists printed, at the
-typical corner: gmT 0.498 mS, -3 dB frequency 184 MHz, THD -54.5 dB, output
-CM error 0.9 mV (10 uA) and -1.8 mV (100 uA), input noise 30.4 nV/rtHz at
-1 MHz (from .noise, with the two 500 ohm source resistors), and supply current
-657 uA. `make trim CORNER=tt SEED=7` chose code 10, from an untrimmed error
-of -2.05 % to a residual error of 0.04 %.
+`signoff run signoff/gigota_core.toml` on the same commit gave SIGNOFF PASS:
+zero errors in Magic's rules and in the kit's KLayout deck, an LVS match, and
+the core's own gmT row.
 
-The two main curves below come from the schematic netlists, written by
-`make plots` (tcl/plots.tcl) on 2026-12-24: gmT against I_BE at the untrimmed
-code at the three corners, from the sweep bench, and gmT against the trim
-code at the typical corner, from the trim tester with no mismatch.
+The figures below were printed by `make sim CORNER=tt TEMP=27 VDD=1.8
+VIEW=extracted` on the same commit, on the extracted core from make pex.
+R_out and C_out are per side with no DC load. C_out includes the CMFB's
+Miller and sense capacitors, which count in full for differential signals,
+so a filter's own capacitor adds to it.
+
+| Figure | 10 uA | 100 uA |
+|---|---|---|
+| A0 = gmT R_out | 37.0 dB | 46.4 dB |
+| R_out per side | 884 kOhm | 227 kOhm |
+| C_out per side | | 1.58 pF |
+| CMFB phase margin | 67.0 deg | 72.8 deg |
+| L loop phase margin | 64.1 deg | 66.3 deg |
+| output CM error | -0.2 mV | -3.1 mV |
+
+The same run printed gmT 0.480 mS at 50 uA, a -3 dB frequency of 149 MHz at
+100 uA, THD -55.4 dB, input noise 30.4 nV/rtHz at 1 MHz (from .noise, with
+the two 500 ohm source resistors) and a supply current of 656 uA.
+
+Outside CI, the four crossings of process, temperature, supply and passives
+were run with `make sim` on the extracted core and the schematic and with
+`make trim` (runs/crossings.txt). Every figure holds except A0 at 100 uA at
+85 C and 1.62 V (31.3 and 33.8 dB), which is listed in signoff/pending. The
+trim procedure was run on 200 mismatch samples at tt on the schematic with
+`make trim-samples` (runs/trim_samples.txt): the largest step misses
+1.499 % in 13 samples, and the low span misses -15 % in all of them.
+
+The two main curves below come from the schematic netlists of the first
+build, written by `make plots` (tcl/plots.tcl) on 2026-12-24: gmT against
+I_BE at the untrimmed code at the three corners, from the sweep bench, and
+gmT against the trim code at the typical corner, from the trim tester with no
+mismatch. They were not redrawn after the repairs of this build.
 
 ![gmT against I_BE](doc/gmt_ibe.png)
 
@@ -130,30 +182,43 @@ code at the typical corner, from the trim tester with no mismatch.
 
 | Command | Does |
 |---|---|
-| `make netlist` | netlists the six leaf schematics with xschem into build/netlist |
-| `make sim CORNER=tt TEMP=27 VDD=1.8` | runs the whole macro and prints gmT, -3 dB frequency, THD, CM error, noise and current |
-| `make trim CORNER=tt SEED=7` | runs the production trim on that sample and prints the code, the untrimmed and the residual error |
+| `make netlist` | netlists the six leaf schematics with xschem into build/netlist, and writes the core's netlist with its leaves |
+| `make sim CORNER=tt TEMP=27 VDD=1.8` | runs the whole macro and prints gmT, -3 dB frequency, THD, CM errors and both loops' phase margins at 10 and 100 uA, A0, R_out and C_out, noise and current; RES and CAP (typical, high, low) set the passives, and VIEW=extracted uses the extracted core, while the default schematic view also prints the device headroom |
+| `make trim CORNER=tt SEED=7` | runs the production trim on that sample and prints the code, the untrimmed and the residual error; takes RES and CAP too |
+| `make trim-samples SAMPLES=200` | runs the trim on seeds 1 to SAMPLES and writes runs/trim_samples_CORNER.csv (outside CI) |
+| `make layout` | draws the core with layout/gigota_core.tcl into build/layout/gigota_core.gds |
+| `make drc` | Magic's full rules and the kit's KLayout deck on one thread; prints both counts and fails on any error |
+| `make lvs` | extracts the core with Magic and matches it with Netgen and the kit's setup against build/netlist/gigota_core.spice; prints the verdict |
+| `make pex` | capacitance-only flat extraction into build/pex/gigota_core.spice; prints the count and sum of the capacitors |
+| `make picture` | redraws doc/gigota_core.png from the layout (KLayout) |
 | `make device` | runs the device gm bench at the three corners |
 | `make plots` | redraws doc/gmt_ibe.png and doc/gmt_code.png (needs gnuplot) |
-| `make test` | netlists, runs the tcltest suite and `signoff run`, and prints signoff/pending |
-| `make layout drc lvs pex model-check sweep-ibe datasheet` | not built yet, each fails with a message |
+| `make test` | netlists, draws and checks the core, runs the tcltest suite and `signoff run` on both configurations, and prints signoff/pending |
+| `make model-check sweep-ibe datasheet` | not built yet, each fails with a message |
 
 CORNER is a process corner (tt, ss, ff, sf, fs), TEMP lies in -40 to 85 C,
-VDD in 1.62 to 1.98 V and SEED is a whole number (0 for no mismatch). Any
-other value stops the command with an error and no figure.
+VDD in 1.62 to 1.98 V and SEED is a whole number (0 for no mismatch). RES
+and CAP must both be typical or both be high or low. Any other value stops
+the command with an error and no figure.
+
+make lvs drops the end dummies (gate, source and drain on one supply) from
+the extraction before Netgen, because the schematic has none. Sign-off's own
+LVS drops shorted dummies by itself.
 
 The test command is `make test`; `.ci/run` installs what it needs and calls
 it.
 
 ## 6 Tools
 
-gigota needs ngspice 45, xschem with the SKY130 kit under PDK_ROOT, tclsh 8.6
-with tcltest and tcllib, GNU make and patch, gnuplot for `make plots` only,
-and the sign-off command
-`signoff`. `signoff run signoff/gigota.toml` judges every row of the
-specification at the locked corners. Its last line is the verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
-list signoff/pending, which CI prints.
+gigota needs ngspice 45, xschem with the SKY130 kit under PDK_ROOT, Magic 8.3,
+Netgen 1.5, KLayout, tclsh 8.6 with tcltest and tcllib, GNU make and patch,
+gnuplot for `make plots` only, and the sign-off command `signoff`.
+`signoff run signoff/gigota.toml` judges every row of the specification at
+the locked corners on the extracted core, and `signoff run
+signoff/gigota_core.toml` checks the drawn core's DRC, LVS and extraction.
+The last line of each is the verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failure is on the list signoff/pending, which
+CI prints.
 
 ## 7 Repository
 
@@ -161,8 +226,10 @@ list signoff/pending, which CI prints.
 |---|---|
 | xschem/ | leaf cell schematics and symbols, xschemrc |
 | spice/ | hand-written core and top levels |
+| layout/ | the core's Magic script, the DRC and extraction scripts, the picture script |
 | benches/ | one ngspice deck per bench, the trim tester and the post scripts |
-| tcl/ | measurement code (raw reader, THD, line fit, trim search) and the model header writer |
-| tests/ | tcltest suite, test cases and the planted fault |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design failures |
+| tcl/ | measurement code (raw reader, THD, line fit, trim search, trim samples), make sim and the model header writer |
+| tests/ | tcltest suite, test cases and the planted faults |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| runs/ | records of runs outside CI: crossings and the 200-sample trim |
+| doc/ | design review, design failures and pictures |
