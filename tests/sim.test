@@ -36,6 +36,30 @@ test sim-1.4 {a missing argument stops} -body {
     lindex [sim tt 27] 0
 } -result 1
 
+test sim-1.5 {a passive corner the kit lacks stops with no figure} -body {
+    lassign [sim tt 27 1.8 --res typical --cap nokit] status output
+    list $status [string match "*CAP must be one of*" $output] [string match "*gmT*" $output]
+} -result {1 1 0}
+
+test sim-1.6 {an unknown view stops with no figure} -body {
+    lassign [sim tt 27 1.8 --view nokit] status output
+    list $status [string match "*view must be schematic or extracted*" $output] [string match "*gmT*" $output]
+} -result {1 1 0}
+
+test sim-1.7 {an unknown option stops} -body {
+    lassign [sim tt 27 1.8 --corner ff] status output
+    list $status [string match "*unknown option '--corner'*" $output]
+} -result {1 1}
+
+test sim-1.8 {the extracted view needs the extraction} -setup {
+    set saved $gigota::bench::root
+    set gigota::bench::root [file join [tcltest::temporaryDirectory] nokit]
+} -body {
+    gigota::bench::netlist extracted
+} -cleanup {
+    set gigota::bench::root $saved
+} -returnCodes error -match glob -result {netlist */nokit/build/pex/gigota_core.spice is missing*}
+
 # -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------

@@ -141,6 +141,11 @@ from the model, which is not built yet.
 zero errors in Magic's rules and in the kit's KLayout deck, an LVS match, and
 the core's own gmT row.
 
+On the schematic, `signoff sim signoff/gigota.toml cm --corner C --schematic
+--samples 0` at the three locked corners gave at least 63.8 degrees for the
+CMFB loop and 61.3 degrees for the L loop (both at the fast corner and
+10 uA). The extraction takes 2 to 3 degrees from each.
+
 The figures below were printed by `make sim CORNER=tt TEMP=27 VDD=1.8
 VIEW=extracted` on the same commit, on the extracted core from make pex.
 R_out and C_out are per side with no DC load. C_out includes the CMFB's
