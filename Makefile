@@ -14,7 +14,7 @@ CELLS    := gigota_ota1 gigota_ota2 gigota_ota3 gigota_cmfb gigota_bias gigota_t
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlist sim trim trim-samples device plots test layout drc lvs pex picture model-check sweep-ibe datasheet clean
+.PHONY: all netlist sim trim trim-samples device test layout drc lvs pex picture model-check model-record sweep-ibe datasheet characterise signoff-record clean
 
 all: netlist
 
@@ -43,15 +43,24 @@ PASSIVES = $(if $(RES),--res $(RES)) $(if $(CAP),--cap $(CAP))
 sim: netlist $(if $(filter extracted,$(VIEW)),pex)
 	tclsh tcl/sim.tcl $(CORNER) $(TEMP) $(VDD) $(PASSIVES) --view $(VIEW)
 
-trim: netlist
+# VIEW: schematic, extracted (the core from make pex) or model (the search on
+# the model, fitted at this corner on the cells and the extracted macro)
+TRIM_DIR   = build/trim/$(CORNER)_$(SEED)_$(VIEW)
+TRIM_CELLS = $(if $(filter schematic,$(VIEW)),$(NETLISTS),build/pex/gigota_core.spice \
+             $(if $(filter model,$(VIEW)),$(NETLISTS),build/netlist/gigota_bias.spice build/netlist/gigota_trim.spice))
+TRIM_ARGS  = $(if $(filter schematic,$(VIEW)),,--upper spice/gigota.spice) $(if $(filter model,$(VIEW)),--view model)
+
+trim: netlist $(if $(filter schematic,$(VIEW)),,pex)
+	@case "$(VIEW)" in schematic|extracted|model) ;; \
+	    *) echo "make trim: VIEW must be schematic, extracted or model, got '$(VIEW)'"; exit 1 ;; esac
 	@tclsh tcl/header.tcl $(CORNER) 27 $(VDD) $(SEED) $(subst --,-,$(PASSIVES)) > /dev/null
-	@rm -rf build/trim/$(CORNER)_$(SEED) && mkdir -p build/trim/$(CORNER)_$(SEED)
-	@tclsh tcl/header.tcl $(CORNER) 27 $(VDD) $(SEED) $(subst --,-,$(PASSIVES)) > build/trim/$(CORNER)_$(SEED)/header.spice
-	@cat $(NETLISTS) > build/trim/$(CORNER)_$(SEED)/cells.spice
-	@SIGNOFF_HEADER=build/trim/$(CORNER)_$(SEED)/header.spice \
-	 SIGNOFF_NETLIST=build/trim/$(CORNER)_$(SEED)/cells.spice \
-	 SIGNOFF_DIR=build/trim/$(CORNER)_$(SEED) \
-	 tclsh benches/trim.tcl | grep -E '^(code|err_untrim_pct|err_trim_pct) '
+	@rm -rf $(TRIM_DIR) && mkdir -p $(TRIM_DIR)
+	@tclsh tcl/header.tcl $(CORNER) 27 $(VDD) $(SEED) $(subst --,-,$(PASSIVES)) > $(TRIM_DIR)/header.spice
+	@cat $(TRIM_CELLS) > $(TRIM_DIR)/cells.spice
+	@SIGNOFF_HEADER=$(TRIM_DIR)/header.spice \
+	 SIGNOFF_NETLIST=$(TRIM_DIR)/cells.spice \
+	 SIGNOFF_DIR=$(TRIM_DIR) \
+	 tclsh benches/trim.tcl $(TRIM_ARGS) | grep -E '^(code|err_untrim_pct|err_trim_pct) '
 
 # the trim on many mismatch samples, outside CI (runs/trim_samples.txt)
 SAMPLES ?= 200
@@ -62,11 +71,6 @@ trim-samples: netlist
 
 device:
 	tclsh tcl/device.tcl
-
-# needs gnuplot (Debian's gnuplot-nox); the PNG files are committed
-plots: netlist
-	$(MAKE) trim CORNER=tt SEED=0 VDD=1.8
-	tclsh tcl/plots.tcl
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off
@@ -131,22 +135,46 @@ picture: $(CORE_GDS)
 	klayout -zz -r layout/picture.py -rd gds=$(CORE_GDS) -rd png=doc/gigota_core.png
 	@echo "make picture: doc/gigota_core.png"
 
-# capacitance only, flat, with the schematic's port order
-pex: $(CORE_GDS)
-	@rm -rf build/pex && mkdir -p build/pex
-	cd build/pex && MODE=pex $(MAGIC) ../../layout/extract.tcl > magic.log 2>&1
-	@test -s build/pex/gigota_core.spice || { echo "make pex: no extraction, see build/pex/magic.log"; exit 1; }
+# capacitance only, flat, with the schematic's port order; the benches that
+# read it depend on pex, which extracts again only after make layout
+pex: build/pex/gigota_core.spice
 	@awk '/^C/ {count++; value = $$4; sub(/f$$/, "", value); total += value} \
 	    END {printf "make pex: %d capacitors, %.1f fF\n", count, total}' build/pex/gigota_core.spice
 
-model-check:
-	@echo "make model-check: the SystemVerilog model is not built yet"; exit 1
+build/pex/gigota_core.spice: $(CORE_GDS) layout/extract.tcl
+	@rm -rf build/pex && mkdir -p build/pex
+	cd build/pex && MODE=pex $(MAGIC) ../../layout/extract.tcl > magic.log 2>&1 || { rm -f gigota_core.spice; exit 1; }
+	@test -s build/pex/gigota_core.spice || { rm -f build/pex/gigota_core.spice; echo "make pex: no extraction, see build/pex/magic.log"; exit 1; }
 
-sweep-ibe:
-	@echo "make sweep-ibe: the long I_BE sweep runs on the model, which is not built yet"; exit 1
+# -----------------------------------------------------------------------------
+# Model, long sweep and datasheet (outside CI)
+# -----------------------------------------------------------------------------
+# The model is fitted at the corner on the cells and on the extracted macro,
+# then compared with the transistors at five I_BE points.
+model-check: netlist pex
+	tclsh tcl/model_check.tcl $(CORNER) $(TEMP) $(VDD) $(PASSIVES)
 
+# the three locked corners, recorded for the datasheet
+model-record: netlist pex
+	tclsh tcl/model_check.tcl --locked runs/model-check.csv
+
+# 10 to 100 uA in 2 uA steps at the three locked corners, transistors and model
+sweep-ibe: netlist pex
+	tclsh tcl/sweep_ibe.tcl runs/sweep-ibe.csv
+
+# Reads runs/ and the project's own files only, so it works on a clean
+# clone. Needs gnuplot (Debian's gnuplot-nox).
 datasheet:
-	@echo "make datasheet: the datasheet generator is not built yet"; exit 1
+	tclsh tcl/datasheet.tcl
+
+# datasheet curves on the extracted core, outside CI (make netlist and make
+# pex first); writes runs/characterise
+characterise: netlist pex
+	tclsh tcl/characterise.tcl --view extracted
+
+# keeps the last sign-off table and verdicts in runs/signoff
+signoff-record:
+	tclsh tcl/signoff_record.tcl
 
 clean:
 	rm -rf build

@@ -5,6 +5,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl trimsearch.tcl]
 source [file join $root tcl options.tcl]
+source [file join $root tcl header.tcl]
 
 # -----------------------------------------------------------------------------
 # Settings
@@ -48,65 +49,30 @@ set trace {}
 
 set defaults [dict create \
     --upper   {spice/gigota_core.spice spice/gigota.spice} \
-    --ngspice ngspice]
+    --ngspice ngspice \
+    --view    transistors]
 if {[catch {gigota::options::parse $defaults $argv \
-        "usage: tclsh benches/trim.tcl ?--upper FILES? ?--ngspice COMMAND?"} options]} {
+        "usage: tclsh benches/trim.tcl ?--upper FILES? ?--ngspice COMMAND? ?--view transistors|model?"} options]} {
     fail $options
 }
-
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "environment variable $name is not set"
-    }
+set view [dict get $options --view]
+if {$view ni {transistors model}} {
+    fail "--view must be transistors or model, got '$view'"
 }
 
-# paths are taken from the project root, where the bench starts
-set header  [file normalize $env(SIGNOFF_HEADER)]
-set netlist [file normalize $env(SIGNOFF_NETLIST)]
-set folder  [file normalize $env(SIGNOFF_DIR)]
-set upper   {}
-foreach path [dict get $options --upper] {
-    lappend upper [file normalize $path]
+if {[catch {gigota::header::benchFiles [dict get $options --upper]} files]} {
+    fail $files
 }
-foreach path [list $header $netlist {*}$upper] {
-    if {![file isfile $path]} {
-        fail "file not found: $path"
-    }
-}
-if {![file isdirectory $folder]} {
-    fail "run folder not found: $folder"
-}
+dict with files {}
 
 # Supply and common mode come from the header when it sets them, so the
 # trim bits switch to exactly the deck's vdd.
-proc header_param {path name} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set value ""
-    foreach line [split $text "\n"] {
-        if {[regexp -nocase "^\\s*\\.param\\s+(.*\\s)?$name\\s*=\\s*(\\S+)" $line -> - found]} {
-            set value $found
-        }
-    }
-    return $value
+if {[catch {gigota::header::levels $header} levels]} {
+    fail $levels
 }
-
-set extra {}
-foreach {name variable} {vdd SIGNOFF_VDD vcm SIGNOFF_VCM} {
-    set value [header_param $header $name]
-    if {$value eq ""} {
-        if {![info exists env($variable)] || $env($variable) eq ""} {
-            fail "$name is set neither in $header nor by $variable"
-        }
-        set value $env($variable)
-        lappend extra ".param $name = $value"
-    }
-    if {![string is double -strict $value]} {
-        fail "$name is '$value', not a number"
-    }
-    set level($name) $value
-}
+set extra [dict get $levels extra]
+set level(vdd) [dict get $levels vdd]
+set level(vcm) [dict get $levels vcm]
 
 # -----------------------------------------------------------------------------
 # Deck
@@ -299,7 +265,32 @@ proc gm_at {code} {
 # Procedure
 # -----------------------------------------------------------------------------
 
-Start [dict get $options --ngspice] $deck
+# On the model, gmT at every code comes from one Icarus run after the fits,
+# and the search reads it from that table.
+if {$view eq "model"} {
+    source [file join $root tcl model.tcl]
+    set gigota::model::trimCurrent $ibe
+    set gigota::model::vd $vd
+    if {[catch {
+        set params [gigota::model::fit $folder $header $netlist $upper $level(vdd) $level(vcm)]
+        set values [gigota::model::runModel $folder $params \
+            [gigota::model::plan {} $untrimmed 1]]
+        set table {}
+        for {set k 0} {$k < (1 << $bits)} {incr k} {
+            lappend table [gigota::model::secant $values c$k $vd]
+        }
+    } message]} {
+        fail $message
+    }
+    proc gm_at {code} {
+        global table trace
+        set gm [lindex $table $code]
+        lappend trace [format "code %2d  model  gmT %.9e S" $code $gm]
+        return $gm
+    }
+} else {
+    Start [dict get $options --ngspice] $deck
+}
 
 if {[catch {gigota::trim::search gm_at $target $bits} result]} {
     fail $result
@@ -312,9 +303,11 @@ for {set k 0} {$k < (1 << $bits)} {incr k} {
     lappend gms [gm_at $k]
 }
 
-set status [Stop]
-if {$status ne "ok"} {
-    fail $status
+if {$view eq "transistors"} {
+    set status [Stop]
+    if {$status ne "ok"} {
+        fail $status
+    }
 }
 
 if {[catch {gigota::trim::figures $gms $code $target $untrimmed} figures]} {

@@ -52,8 +52,11 @@ rows of signoff/gigota.toml, run at the three locked corners by
      - major
      - OTA1's drains are cascoded, the PMOS loads on L have L = 2 um, and the
        trim ratio was set from the exponent measured on the whole macro.
-     - trim bench: rows trim_span_up and trim_span_down. The model's use of
-       G_L is pending with the model (row model_agreement).
+     - trim bench: rows trim_span_up and trim_span_down. The model bench
+       (row model_agreement, five I_BE points at every locked corner) fits
+       G_L from OTA1's and OTA2's cells and computes
+       Gm1 Gm3 / (Gm2 + G_L), and the planted fault
+       model_trim_bits_swapped on that row.
    * - R5
      - Trim legs matched to 10 % break the step row.
      - major
@@ -184,7 +187,10 @@ in the design. The table keeps each finding with what covers it now.
      - gmT moves 2.2 % over the supply range and about -2300 ppm/C.
      - minor
      - No change; the datasheet states both.
-     - the datasheet's supply and temperature figures, not built yet.
+     - make characterise (runs/characterise/gmt_supply.csv and
+       gmt_temperature.csv) and the datasheet's sections 4.4 and 4.5. On the
+       extracted core at tt and 50 uA, gmT moves from 0.4704 to 0.4823 mS
+       over the supply and drifts -2253 ppm/C.
 
 3 Checked and found sound
 =========================

@@ -184,6 +184,33 @@ same change in the CMFB (Miller capacitors to CMS) gave only 8 to 39 degrees
 at the fast corner and 10 uA, so the CMFB keeps its capacitors on the
 outputs.
 
+1.14 Schematic devices fingered unlike the layout
+-------------------------------------------------
+
+The model's cell fits, taken from the schematics, put gmT 1.7 % above the
+whole macro with the extracted core at tt and 50 uA (0.4938 against
+0.4853 mS, small signal). OTA1's input pair was W = 5.2 um in one finger in
+the schematic but is drawn as two fingers of 2.6 um for its common-centroid
+layout, and the kit's models bin by finger width, so the two netlists had
+different devices. The CMFB pair and loads and OTA2's amplifier loads had
+the same slip. Each schematic device now has the layout's finger count
+(nf = 2, with the diffusion areas of two fingers), and the schematic and the
+extraction agree to 0.04 % at tt. make lvs matched before and after, because
+Netgen merges parallel devices.
+
+1.15 Corner threshold shift scaled by the whole width
+-----------------------------------------------------
+
+With the fingers matched, the extracted macro still carried 1.4 % more gmT
+than the schematic at the fast corner (25 uA) and 1.5 % less at the slow
+corner (50 uA), but not at tt. The kit's corner models shift the threshold by
+delvto, which scales with the instance's whole width w rather than the
+finger width, so a tail of W = 55 um in 11 fingers simulates 1.4 % weaker
+at ff than 11 separate fingers of 5 um (checked on one device alone). No
+circuit change follows. The model's cells are schematics while model_agreement
+compares with the extracted macro, so this spread takes most of the model's
+error at the slow and fast corners (1.8 % and 2.0 %).
+
 2 Trim range and step
 =====================
 
@@ -246,3 +273,36 @@ code. Every bench now drives the trim pins from sources at 0 V or {vdd}.
 With ngspice's default reltol of 1e-3 the branch currents of about 100 uA
 carry errors near 0.1 uA, which moved gmT by 1 % from point to point in the
 I_BE sweep. The dc and sweep benches set reltol = 1e-6.
+
+3.3 make pex lighter than sign-off's extraction
+-----------------------------------------------
+
+make pex extracted the core with its MIM capacitors as subcells and found
+970.6 fF in all, while sign-off, which flattens the layout first, found
+1000.2 fF. The characterisation runs then gave a -3 dB frequency near 149 MHz
+at 100 uA and tt against sign-off's 159 MHz. layout/extract.tcl now flattens
+the core before extracting, and make pex finds the same 1000.2 fF in the same
+230 capacitors.
+
+4 Model
+=======
+
+4.1 One power law per pair
+--------------------------
+
+A single power law of each pair's gm in its tail current, fitted from 10 to
+110 uA, missed the cells by up to 5.5 % at 10 uA and 3.6 % at 110 uA at tt,
+and fitted from 25 to 100 uA it still left 1.8 % on each of Gm1 and Gm3 at
+25 uA, which add in gmT. The pairs move from moderate toward strong
+inversion over the range, where the local exponent falls from about 0.69 to
+0.46. The exponent now drifts with the logarithm of the current (one more
+parameter per pair), which fits every cell within 0.5 % from 10 to 110 uA.
+
+4.2 OTA3 fitted with its inputs at VCM
+--------------------------------------
+
+OTA3 alone with its gates at VCM gave Gm3 0.5 % under its value in the
+macro, where OTA2's loop holds L 13 mV below VCM (fast corner, 25 uA). OTA2
+is now fitted first, and OTA1 and OTA3 are fitted with L at the common mode
+that OTA2's own loop gives at the untrimmed current.
+

@@ -9,6 +9,14 @@ set mode $::env(MODE)
 gds readonly true
 gds read ../layout/gigota_core.gds
 load gigota_core
+
+# Extracted with its MIM subcells in place, the core came out 30 fF lighter
+# than the same layout flattened, which is what sign-off extracts, so it is
+# flattened first.
+flatten gigota_core_flat
+load gigota_core_flat
+cellname delete gigota_core
+cellname rename gigota_core_flat gigota_core
 select top cell
 
 extract do local

@@ -8,7 +8,8 @@ namespace eval gigota::bench {
 }
 
 # Leaf cell netlists as make netlist writes them, or for VIEW extracted the
-# core as make pex extracts it, with the bias and trim leaves.
+# core as make pex extracts it, with the bias and trim leaves. VIEW model has
+# the extracted core and every leaf, for the model's fits.
 proc gigota::bench::netlist {{view schematic}} {
     variable root
     variable cells
@@ -21,8 +22,12 @@ proc gigota::bench::netlist {{view schematic}} {
             set paths [list [file join $root build pex gigota_core.spice]]
             set leaves {gigota_bias gigota_trim}
         }
+        model {
+            set paths [list [file join $root build pex gigota_core.spice]]
+            set leaves $cells
+        }
         default {
-            error "view must be schematic or extracted, got '$view'"
+            error "view must be schematic, extracted or model, got '$view'"
         }
     }
     foreach cell $leaves {

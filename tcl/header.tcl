@@ -139,6 +139,78 @@ proc gigota::header::text {corner temp vdd seed args} {
 }
 
 # -----------------------------------------------------------------------------
+# Reading a header
+# -----------------------------------------------------------------------------
+
+# The last value that a .param line of the header file at PATH gives NAME,
+# or "" when none does
+proc gigota::header::param {path name} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set value ""
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase "^\\s*\\.param\\s+(.*\\s)?$name\\s*=\\s*(\\S+)" $line -> - found]} {
+            set value $found
+        }
+    }
+    return $value
+}
+
+# Supply and common mode of a bench: from the header when it sets them, else
+# from SIGNOFF_VDD and SIGNOFF_VCM. Returns vdd, vcm and the .param lines that
+# the deck needs for the values that the header lacks.
+proc gigota::header::levels {path} {
+    set extra {}
+    foreach {name variable} {vdd SIGNOFF_VDD vcm SIGNOFF_VCM} {
+        set value [param $path $name]
+        if {$value eq ""} {
+            if {![info exists ::env($variable)] || $::env($variable) eq ""} {
+                error "$name is set neither in $path nor by $variable"
+            }
+            set value $::env($variable)
+            lappend extra ".param $name = $value"
+        }
+        if {![string is double -strict $value]} {
+            error "$name is '$value', not a number"
+        }
+        dict set result $name $value
+    }
+    dict set result extra $extra
+    return $result
+}
+
+# The files of a command bench: header, netlist and run folder from
+# SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR, and the UPPER files, all
+# made absolute from the project root where the bench starts. Returns a dict
+# of header, netlist, folder and upper; errors name what is missing.
+proc gigota::header::benchFiles {upper} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "environment variable $name is not set"
+        }
+    }
+    set files [dict create \
+        header  [file normalize $::env(SIGNOFF_HEADER)] \
+        netlist [file normalize $::env(SIGNOFF_NETLIST)] \
+        folder  [file normalize $::env(SIGNOFF_DIR)] \
+        upper   {}]
+    foreach path $upper {
+        dict lappend files upper [file normalize $path]
+    }
+    foreach path [list [dict get $files header] [dict get $files netlist] \
+            {*}[dict get $files upper]] {
+        if {![file isfile $path]} {
+            error "file not found: $path"
+        }
+    }
+    if {![file isdirectory [dict get $files folder]]} {
+        error "run folder not found: [dict get $files folder]"
+    }
+    return $files
+}
+
+# -----------------------------------------------------------------------------
 # Command line
 # -----------------------------------------------------------------------------
 

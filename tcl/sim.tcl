@@ -18,6 +18,9 @@ set status [catch {
     set options [gigota::options::parse {--res "" --cap "" --view schematic} \
         [lrange $argv 3 end] $usage]
     set view [dict get $options --view]
+    if {$view ni {schematic extracted}} {
+        error "view must be schematic or extracted, got '$view'"
+    }
     set header [gigota::header::text $corner $temp $vdd 0 \
         -res [dict get $options --res] -cap [dict get $options --cap]]
     set base [file join $root build sim [join [list $corner $temp $vdd \

@@ -250,6 +250,16 @@ test trim-2.10 {unknown option} -body {
     bench [list SIGNOFF_HEADER $header SIGNOFF_NETLIST $standin] --code 12
 } -match glob -result {1 {} {trim: unknown option '--code'*}}
 
+test trim-2.12 {unknown view} -body {
+    bench [list SIGNOFF_HEADER $header SIGNOFF_NETLIST $standin] --view nokit
+} -result {1 {} {trim: --view must be transistors or model, got 'nokit'}}
+
+test trim-2.13 {the model view fails when its fits cannot run} -body {
+    lassign [bench [list SIGNOFF_HEADER $header SIGNOFF_NETLIST $standin] \
+        --upper {} --view model] status out err
+    list $status $out [string match "trim: trim_ref: ngspice failed*" $err]
+} -result {1 {} 1}
+
 test trim-2.11 {negative gmT (swapped outputs)} -body {
     lassign [standin [offset_header -2.0]] status out err
     list $status $out $err

@@ -18,13 +18,13 @@ C {devices/iopin.sym} -1120 -280 0 0 {name=p8 lab=VDD}
 C {devices/iopin.sym} -1120 -240 0 0 {name=p9 lab=VSS}
 
 T {common-mode amplifier} -680 -620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -400 0 1 {name=MAPA L=2 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -400 0 1 {name=MAPA L=2 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N -720 -430 -720 -470 {lab=VDD}
 C {devices/lab_pin.sym} -720 -470 1 0 {name=l1 sig_type=std_logic lab=VDD}
 N -720 -400 -750 -400 {lab=VDD}
 C {devices/lab_pin.sym} -750 -400 0 0 {name=l2 sig_type=std_logic lab=VDD}
 T {mirror, low Vdsat for headroom} -770 -445 0 1 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -400 0 0 {name=MAPB L=2 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -400 0 0 {name=MAPB L=2 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N -380 -430 -380 -470 {lab=VDD}
 C {devices/lab_pin.sym} -380 -470 1 0 {name=l3 sig_type=std_logic lab=VDD}
 N -380 -400 -350 -400 {lab=VDD}
@@ -42,13 +42,13 @@ N -380 -370 -380 -300 {lab=PCMFB}
 N -380 -300 -380 -230 {lab=PCMFB}
 C {devices/lab_pin.sym} -380 -300 0 1 {name=l6 sig_type=std_logic lab=PCMFB}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -740 -200 0 0 {name=MAA L=4 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -740 -200 0 0 {name=MAA L=4 W=4 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N -760 -200 -800 -200 {lab=CMG}
 C {devices/lab_pin.sym} -800 -200 0 0 {name=l7 sig_type=std_logic lab=CMG}
 N -720 -200 -690 -200 {lab=VSS}
 C {devices/lab_pin.sym} -690 -200 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {amplifier pair, 16 um2 for a 3 mV offset} -810 -245 0 1 0.2 0.2 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -360 -200 0 1 {name=MAB L=4 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -360 -200 0 1 {name=MAB L=4 W=4 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N -340 -200 -300 -200 {lab=VCM}
 C {devices/lab_pin.sym} -300 -200 0 1 {name=l9 sig_type=std_logic lab=VCM}
 N -380 -200 -410 -200 {lab=VSS}

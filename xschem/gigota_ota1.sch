@@ -86,13 +86,13 @@ N 380 -100 380 -30 {lab=xb}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l20 sig_type=std_logic lab=xb}
 
 T {input pair} 140 -70 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1A L=1 W=5.2 nf=1 mult=1 ad=1.508 as=1.508 pd=10.98 ps=10.98 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1A L=1 W=5.2 nf=2 mult=1 ad=0.754 as=1.508 pd=5.78 ps=11.56 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N -20 0 -60 0 {lab=INP}
 C {devices/lab_pin.sym} -60 0 0 0 {name=l21 sig_type=std_logic lab=INP}
 N 20 0 50 0 {lab=VSS}
 C {devices/lab_pin.sym} 50 0 0 1 {name=l22 sig_type=std_logic lab=VSS}
 T {L=1 keeps the gm exponent near 0.5} -70 -45 0 1 0.2 0.2 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 1 {name=M1B L=1 W=5.2 nf=1 mult=1 ad=1.508 as=1.508 pd=10.98 ps=10.98 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 1 {name=M1B L=1 W=5.2 nf=2 mult=1 ad=0.754 as=1.508 pd=5.78 ps=11.56 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N 420 0 460 0 {lab=INN}
 C {devices/lab_pin.sym} 460 0 0 1 {name=l23 sig_type=std_logic lab=INN}
 N 380 0 350 0 {lab=VSS}

@@ -10,6 +10,10 @@ gmT = Gm1 Gm3 / Gm2. OTA1 runs from I_BE, OTA3 from 2 I_BE and OTA2 from a
 fixed current I_B2 that a 5-bit trim array sets, so gmT grows with I_BE and
 its slope is trimmed in production.
 
+gigota has no logic: the five trim bits are pins, driven to VDD or VSS by the
+user's own circuit, so there is no RTL, synthesis or OpenROAD flow. The only
+Verilog is the real-number model in model/, which runs in Icarus Verilog.
+
 ## 1 Block diagram
 
 ```
@@ -103,8 +107,10 @@ row asks for them. Every figure comes from `signoff run signoff/gigota.toml`
 on 2026-12-25 at commit a0466a9 (build/signoff/gigota/spec/values.csv), which
 simulates the core as extracted from its layout by Magic, with the bias and
 trim cells from their schematics. Sign-off labels such a mixed netlist
-"schematic" in its table because two cells are not drawn. No figure comes
-from the model, which is not built yet.
+"schematic" in its table because two cells are not drawn. The model row
+alone comes from `signoff sim signoff/gigota.toml model --corner C` at the
+three locked corners on 2026-12-25, on the sources of the commit that added
+the model; it compares the model with the whole macro on the extracted core.
 
 | Figure | Limit | Worst value | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -129,7 +135,7 @@ from the model, which is not built yet.
 | L CM loop phase margin | at least 55 deg | 58.6 deg | fast, 10 uA | extracted core | met |
 | output CM error after a supply ramp | +/-30 mV | -3.8 mV | fast, 100 uA | extracted core | met |
 | supply current at 100 uA, code 16 | at most 800 uA | 656 uA | tt | extracted core | met |
-| model against transistors | at most 3 % | not built | | model | pending |
+| model against transistors | at most 3 % | 1.97 % | fast, 25 uA | model and extracted core | met |
 | peak output over 2 I_BE at the THD point (own) | at most 0.6 | 0.532 | slow | extracted core | met |
 | A0 = gmT R_out at 10 uA (own) | at least 34 dB | 36.1 dB | slow | extracted core | met |
 | A0 = gmT R_out at 100 uA (own) | at least 40 dB | 42.0 dB | slow | extracted core | met |
@@ -147,7 +153,8 @@ CMFB loop and 61.3 degrees for the L loop (both at the fast corner and
 10 uA). The extraction takes 2 to 3 degrees from each.
 
 The figures below were printed by `make sim CORNER=tt TEMP=27 VDD=1.8
-VIEW=extracted` on the same commit, on the extracted core from make pex.
+VIEW=extracted` on 2026-12-25 on the sources of the commit that added the
+model, on the extracted core from make pex.
 R_out and C_out are per side with no DC load. C_out includes the CMFB's
 Miller and sense capacitors, which count in full for differential signals,
 so a filter's own capacitor adds to it.
@@ -156,13 +163,13 @@ so a filter's own capacitor adds to it.
 |---|---|---|
 | A0 = gmT R_out | 37.0 dB | 46.4 dB |
 | R_out per side | 884 kOhm | 227 kOhm |
-| C_out per side | | 1.58 pF |
-| CMFB phase margin | 67.0 deg | 72.8 deg |
-| L loop phase margin | 64.1 deg | 66.3 deg |
+| C_out per side | | 1.55 pF |
+| CMFB phase margin | 67.0 deg | 72.7 deg |
+| L loop phase margin | 64.6 deg | 66.7 deg |
 | output CM error | -0.2 mV | -3.1 mV |
 
-The same run printed gmT 0.480 mS at 50 uA, a -3 dB frequency of 149 MHz at
-100 uA, THD -55.4 dB, input noise 30.4 nV/rtHz at 1 MHz (from .noise, with
+The same run printed gmT 0.480 mS at 50 uA, a -3 dB frequency of 159 MHz at
+100 uA, THD -55.5 dB, input noise 30.4 nV/rtHz at 1 MHz (from .noise, with
 the two 500 ohm source resistors) and a supply current of 656 uA.
 
 Outside CI, the four crossings of process, temperature, supply and passives
@@ -173,15 +180,19 @@ trim procedure was run on 200 mismatch samples at tt on the schematic with
 `make trim-samples` (runs/trim_samples.txt): the largest step misses
 1.499 % in 13 samples, and the low span misses -15 % in all of them.
 
-The two main curves below come from the schematic netlists of the first
-build, written by `make plots` (tcl/plots.tcl) on 2026-12-24: gmT against
-I_BE at the untrimmed code at the three corners, from the sweep bench, and
-gmT against the trim code at the typical corner, from the trim tester with no
-mismatch. They were not redrawn after the repairs of this build.
+The datasheet, doc/datasheet.rst, is written by `make datasheet`
+(tcl/datasheet.tcl) from the records in runs/ only: the sign-off table
+(runs/signoff), the model at the five I_BE points (runs/model-check.csv),
+the long sweep (runs/sweep-ibe.csv) and the curves of `make characterise`
+(runs/characterise). Each of its figures names the run behind it and its
+netlist. Its two main curves are below: gmT against I_BE from 10 to 100 uA
+at the untrimmed code at the three locked corners, on the extracted core and
+on the model, and gmT against the trim code at the typical corner on the
+extracted core.
 
-![gmT against I_BE](doc/gmt_ibe.png)
+![gmT against I_BE](doc/datasheet/gmt_ibe.png)
 
-![gmT against trim code](doc/gmt_code.png)
+![gmT against trim code](doc/datasheet/gmt_code.png)
 
 ## 5 Use
 
@@ -189,7 +200,7 @@ mismatch. They were not redrawn after the repairs of this build.
 |---|---|
 | `make netlist` | netlists the six leaf schematics with xschem into build/netlist, and writes the core's netlist with its leaves |
 | `make sim CORNER=tt TEMP=27 VDD=1.8` | runs the whole macro and prints gmT, -3 dB frequency, THD, CM errors and both loops' phase margins at 10 and 100 uA, A0, R_out and C_out, noise and current; RES and CAP (typical, high, low) set the passives, and VIEW=extracted uses the extracted core, while the default schematic view also prints the device headroom |
-| `make trim CORNER=tt SEED=7` | runs the production trim on that sample and prints the code, the untrimmed and the residual error; takes RES and CAP too |
+| `make trim CORNER=tt SEED=7` | runs the production trim on that sample and prints the code, the untrimmed and the residual error; takes RES and CAP too; VIEW=extracted uses the extracted core, and VIEW=model runs the same search on the model fitted at that corner |
 | `make trim-samples SAMPLES=200` | runs the trim on seeds 1 to SAMPLES and writes runs/trim_samples_CORNER.csv (outside CI) |
 | `make layout` | draws the core with layout/gigota_core.tcl into build/layout/gigota_core.gds |
 | `make drc` | Magic's full rules and the kit's KLayout deck on one thread; prints both counts and fails on any error |
@@ -197,9 +208,13 @@ mismatch. They were not redrawn after the repairs of this build.
 | `make pex` | capacitance-only flat extraction into build/pex/gigota_core.spice; prints the count and sum of the capacitors |
 | `make picture` | redraws doc/gigota_core.png from the layout (KLayout) |
 | `make device` | runs the device gm bench at the three corners |
-| `make plots` | redraws doc/gmt_ibe.png and doc/gmt_code.png (needs gnuplot) |
 | `make test` | netlists, draws and checks the core, runs the tcltest suite and `signoff run` on both configurations, and prints signoff/pending |
-| `make model-check sweep-ibe datasheet` | not built yet, each fails with a message |
+| `make model-check CORNER=tt` | fits the model at that corner, runs it and the whole macro (extracted core) at 25, 40, 50, 75 and 100 uA, and prints gmT on each, the error, and the trim code that each chooses |
+| `make model-record` | the same at the three locked corners, into runs/model-check.csv (outside CI) |
+| `make sweep-ibe` | gmT from 10 to 100 uA in 2 uA steps at the three locked corners on the extracted core and on the model, into runs/sweep-ibe.csv with each point's failure (outside CI) |
+| `make characterise` | the datasheet's curves on the extracted core (frequency response, THD, noise, temperature, supply, trim code, supply current, R_out and C_out) into runs/characterise (outside CI) |
+| `make signoff-record` | copies the last sign-off table and verdicts from build/signoff into runs/signoff, refusing a partial run or one made from other sources |
+| `make datasheet` | writes doc/datasheet.rst and doc/datasheet/*.png from runs/ (needs gnuplot) |
 
 CORNER is a process corner (tt, ss, ff, sf, fs), TEMP lies in -40 to 85 C,
 VDD in 1.62 to 1.98 V and SEED is a whole number (0 for no mismatch). RES
@@ -216,8 +231,9 @@ it.
 ## 6 Tools
 
 gigota needs ngspice 45, xschem with the SKY130 kit under PDK_ROOT, Magic 8.3,
-Netgen 1.5, KLayout, tclsh 8.6 with tcltest and tcllib, GNU make and patch,
-gnuplot for `make plots` only, and the sign-off command `signoff`.
+Netgen 1.5, KLayout, Icarus Verilog 13 (iverilog and vvp) for the model,
+tclsh 8.6 with tcltest and tcllib, GNU make and patch, gnuplot for `make
+datasheet` only, and the sign-off command `signoff`.
 `signoff run signoff/gigota.toml` judges every row of the specification at
 the locked corners on the extracted core, and `signoff run
 signoff/gigota_core.toml` checks the drawn core's DRC, LVS and extraction.
@@ -232,9 +248,10 @@ CI prints.
 | xschem/ | leaf cell schematics and symbols, xschemrc |
 | spice/ | hand-written core and top levels |
 | layout/ | the core's Magic script, the DRC and extraction scripts, the picture script |
-| benches/ | one ngspice deck per bench, the trim tester and the post scripts |
-| tcl/ | measurement code (raw reader, THD, line fit, trim search, trim samples), make sim and the model header writer |
+| benches/ | one ngspice deck per bench, the trim tester, the model bench and the post scripts |
+| model/ | the real-number model gigota.sv and its Icarus testbench |
+| tcl/ | measurement code (raw reader, THD, line fit, trim search, trim samples), make sim, the header writer, the model fit, the long sweep, the characterisation and the datasheet writer |
 | tests/ | tcltest suite, test cases and the planted faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| runs/ | records of runs outside CI: crossings and the 200-sample trim |
-| doc/ | design review, design failures and pictures |
+| runs/ | records of runs outside CI: crossings, the 200-sample trim, the model at the locked corners, the long sweep, the characterisation and the last sign-off table |
+| doc/ | the datasheet and its plots (generated), design review, design failures and the core's picture |
