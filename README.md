@@ -104,13 +104,12 @@ specification and of the own rows over the three locked corners (tt 1.8 V
 27 C, slow ss 1.62 V -40 C with resistors and capacitors high, fast ff
 1.98 V 85 C with them low) and over the fixed-seed mismatch samples where the
 row asks for them. Every figure comes from `signoff run signoff/gigota.toml`
-on 2026-12-25 at commit a0466a9 (build/signoff/gigota/spec/values.csv), which
-simulates the core as extracted from its layout by Magic, with the bias and
-trim cells from their schematics. Sign-off labels such a mixed netlist
-"schematic" in its table because two cells are not drawn. The model row
-alone comes from `signoff sim signoff/gigota.toml model --corner C` at the
-three locked corners on 2026-12-25, on the sources of the commit that added
-the model; it compares the model with the whole macro on the extracted core.
+in .ci/run on a clean clone on 2026-12-25 at commit dcbc085, kept by `make
+signoff-record` in runs/signoff/gigota_values.csv. Sign-off simulates the
+core as extracted from its layout by Magic, with the bias and trim cells from
+their schematics, and labels such a mixed netlist "schematic" in its table
+because two cells are not drawn. The model row compares the model, fitted at
+each corner, with the whole macro on the extracted core.
 
 | Figure | Limit | Worst value | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -143,18 +142,20 @@ the model; it compares the model with the whole macro on the extracted core.
 | peak V(IREF) during the supply ramp (own) | at most 1 V | 0.898 V | slow, 10 uA | extracted core | met |
 | gmT of the core alone (gigota_core.toml) | 0.425 to 0.575 mS | met at all three corners | | extracted core | met |
 
-`signoff run signoff/gigota_core.toml` on the same commit gave SIGNOFF PASS:
+`signoff run signoff/gigota_core.toml` on the same commit gave SIGNOFF PASS
+(runs/signoff/gigota_core_verdict.txt):
 zero errors in Magic's rules and in the kit's KLayout deck, an LVS match, and
 the core's own gmT row.
 
 On the schematic, `signoff sim signoff/gigota.toml cm --corner C --schematic
---samples 0` at the three locked corners gave at least 63.8 degrees for the
-CMFB loop and 61.3 degrees for the L loop (both at the fast corner and
-10 uA). The extraction takes 2 to 3 degrees from each.
+--samples 0` at the three locked corners at commit dcbc085 gave at least
+63.5 degrees for the CMFB loop and 61.1 degrees for the L loop (both at the
+fast corner and 10 uA). The extraction takes 0.1 degrees from the first and
+2.4 degrees from the second.
 
 The figures below were printed by `make sim CORNER=tt TEMP=27 VDD=1.8
-VIEW=extracted` on 2026-12-25 on the sources of the commit that added the
-model, on the extracted core from make pex.
+VIEW=extracted` on 2026-12-25 on the sources of commit dcbc085, on the
+extracted core from make pex.
 R_out and C_out are per side with no DC load. C_out includes the CMFB's
 Miller and sense capacitors, which count in full for differential signals,
 so a filter's own capacitor adds to it.
