@@ -875,12 +875,18 @@ proc gigota::datasheet::run_text {data run} {
 proc gigota::datasheet::section_description {data} {
     set readme [dict get $data readme]
     set text [heading "1 Description" =]
+    # The README's description states that the macro has no logic; the
+    # datasheet must say so too, so a description without it stops the writer.
+    set stated 0
     foreach item [dict get $readme paragraphs] {
-        append text "\n" [paragraph [prose $item {}]]
+        set item [prose $item {}]
+        if {[string match "*no logic*OpenROAD*" $item]} {set stated 1}
+        append text "\n" [paragraph $item]
     }
-    append text "\n" [paragraph "gigota contains no logic. The trim bits are pins driven\
-        to 0 or VDD, so the macro has no RTL, no synthesis and no OpenROAD flow. Its\
-        behavioural view is a real-number model (section 7)."]
+    if {!$stated} {
+        error "README.md: the description no longer says that gigota has no logic and no OpenROAD flow"
+    }
+    append text "\n" [paragraph "Section 7 describes the model."]
     append text "\n" [paragraph "The block diagram below shows the cells. The core is\
         drawn, and the bias and trim cells are simulated from their schematics."]
     append text "\n::\n\n"

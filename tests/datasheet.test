@@ -254,6 +254,17 @@ test datasheet-4.4 {README gives the description, diagram, pins and size} -body 
         [expr {[llength [dict get $readme diagram]] > 5}]
 } -result {{Pin Direction Level Function} 3 1}
 
+test datasheet-4.6 {a description without the no-logic statement stops the writer} -body {
+    set data [dict create readme [dict create \
+        paragraphs [list "gigota is a transconductor."] diagram [list "+--+"]]]
+    list [catch {gigota::datasheet::section_description $data} message] $message
+} -result {1 {README.md: the description no longer says that gigota has no logic and no OpenROAD flow}}
+
+test datasheet-4.7 {the description carries the no-logic statement once} -body {
+    set data [dict create readme [gigota::datasheet::read_readme [file join $root README.md]]]
+    regexp -all {no logic} [gigota::datasheet::section_description $data]
+} -result 1
+
 test datasheet-4.5 {trim settings come from the trim tester} -body {
     set trim [gigota::datasheet::read_trim_settings [file join $root benches trim.tcl]]
     list [dict get $trim untrimmed] [dict get $trim bits] [dict get $trim target]

@@ -188,8 +188,11 @@ the long sweep (runs/sweep-ibe.csv) and the curves of `make characterise`
 (runs/characterise). Each of its figures names the run behind it and its
 netlist. Its two main curves are below: gmT against I_BE from 10 to 100 uA
 at the untrimmed code at the three locked corners, on the extracted core and
-on the model, and gmT against the trim code at the typical corner on the
-extracted core.
+on the model, and gmT against the trim code at the three locked corners on
+the extracted core. In the long sweep (runs/sweep-ibe.csv, commit dcbc085)
+every point from 24 uA up lies within 5 % of the line fitted from 25 to
+100 uA at every corner; below that, 6 points at tt, 7 at slow and 4 at fast
+lie outside it, as the stretch row linearity_wide records.
 
 ![gmT against I_BE](doc/datasheet/gmt_ibe.png)
 
