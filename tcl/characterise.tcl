@@ -6,6 +6,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl header.tcl]
 source [file join $root tcl bench.tcl]
 source [file join $root tcl options.tcl]
+source [file join $root tcl commit.tcl]
 
 namespace eval gigota::characterise {
     variable root $::root
@@ -78,20 +79,6 @@ proc gigota::characterise::fail {message} {
 # -----------------------------------------------------------------------------
 # Provenance
 # -----------------------------------------------------------------------------
-
-proc gigota::characterise::commit {} {
-    variable root
-    if {[catch {
-        set hash [exec git -C $root rev-parse --short HEAD]
-        set edits [exec git -C $root status --porcelain --untracked-files=no]
-    } message]} {
-        error "git gave no commit: $message"
-    }
-    if {[string trim $edits] ne ""} {
-        append hash +changes
-    }
-    return $hash
-}
 
 proc gigota::characterise::netlist_text {view} {
     if {$view eq "extracted"} {
@@ -670,7 +657,7 @@ proc gigota::characterise::main {arguments} {
     if {[info exists ::env(MAKELEVEL)]} {
         set command "make characterise ([string trim $command])"
     }
-    set stamp [dict create command [string trim $command] commit [commit] \
+    set stamp [dict create command [string trim $command] commit [gigota::commit::stamp $root] \
         date [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]]
 
     set build [file join $root build characterise]

@@ -7,6 +7,7 @@ source [file join $root tcl header.tcl]
 source [file join $root tcl bench.tcl]
 source [file join $root tcl model.tcl]
 source [file join $root tcl options.tcl]
+source [file join $root tcl commit.tcl]
 
 set usage "usage: tclsh tcl/model_check.tcl CORNER TEMP VDD ?--res R? ?--cap C?\n       tclsh tcl/model_check.tcl --locked CSV"
 
@@ -64,10 +65,7 @@ if {[lindex $argv 0] eq "--locked"} {
         }
     }
 
-    set commit [exec git -C $root rev-parse --short HEAD]
-    if {[exec git -C $root status --porcelain --untracked-files=no] ne ""} {
-        append commit "+changes"
-    }
+    set commit [gigota::commit::stamp $root]
     set channel [open $csv w]
     puts $channel "# written by make model-record (tcl/model_check.tcl --locked) at commit $commit on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]"
     puts $channel "# transistors: whole macro with the core extracted by make pex, bias and trim from schematics"

@@ -6,6 +6,7 @@ package require json
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl options.tcl]
+source [file join $root tcl commit.tcl]
 
 namespace eval gigota::record {
     variable heading {row where value unit netlist}
@@ -88,14 +89,6 @@ proc gigota::record::values {path} {
     return [lrange $lines 1 end]
 }
 
-proc gigota::record::commit {repository} {
-    set hash [exec git -C $repository rev-parse --short HEAD]
-    if {[string trim [exec git -C $repository status --porcelain --untracked-files=no]] ne ""} {
-        append hash +changes
-    }
-    return $hash
-}
-
 # -----------------------------------------------------------------------------
 # Writing the record
 # -----------------------------------------------------------------------------
@@ -135,7 +128,7 @@ proc gigota::record::main {arguments} {
     check_inputs $coreReport  $repository [file join $core report.json]
     set rows [values [file join $macro spec values.csv]]
 
-    set commit [commit $repository]
+    set commit [gigota::commit::stamp $repository]
     set format "%Y-%m-%d %H:%M UTC"
     set macroDate [clock format [file mtime [file join $macro report.json]] -format $format -gmt 1]
     set coreDate  [clock format [file mtime [file join $core report.json]] -format $format -gmt 1]

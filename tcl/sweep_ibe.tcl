@@ -7,6 +7,7 @@ source [file join $root tcl header.tcl]
 source [file join $root tcl bench.tcl]
 source [file join $root tcl model.tcl]
 source [file join $root tcl linefit.tcl]
+source [file join $root tcl commit.tcl]
 
 set low    10
 set high   100
@@ -118,10 +119,7 @@ foreach {name settings} $gigota::model::locked {
 # Record
 # -----------------------------------------------------------------------------
 
-set commit [exec git -C $root rev-parse --short HEAD]
-if {[exec git -C $root status --porcelain --untracked-files=no] ne ""} {
-    append commit "+changes"
-}
+set commit [gigota::commit::stamp $root]
 set channel [open $csv w]
 puts $channel "# written by make sweep-ibe (tcl/sweep_ibe.tcl) at commit $commit on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]"
 puts $channel "# transistors: whole macro with the core extracted by make pex, bias and trim from schematics, code 12, +/-50 mV"
