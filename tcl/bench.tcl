@@ -45,6 +45,30 @@ proc gigota::bench::netlist {{view schematic}} {
     return $text
 }
 
+# Writes FOLDER/.spiceinit with the same ngspice settings as sign-off,
+# and ROOT on the source path when given.
+proc gigota::bench::spiceinit {folder {root ""}} {
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
+    if {$root ne ""} {
+        puts $channel "setcs sourcepath = ( \$sourcepath '$root' )"
+    }
+    close $channel
+}
+
+# Runs NAME.sp in FOLDER in batch, logging to NAME.log, and returns the
+# exit status (0 or 1) and the log. The caller judges the log.
+proc gigota::bench::batch {folder name} {
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $name.sp > $name.log 2>@1}]
+    cd $here
+    set channel [open [file join $folder $name.log]]
+    set log [read $channel]
+    close $channel
+    return [list $status $log]
+}
+
 # Runs benches/BENCH.sp in FOLDER with HEADER and the cells of VIEW, sets
 # the .params in PARAMS after the deck's own, and returns the "name = value"
 # lines of the run and of its post script as a dict.
@@ -76,19 +100,8 @@ proc gigota::bench::run {bench folder header params {view schematic}} {
     puts -nonewline $channel $body
     close $channel
 
-    # the same ngspice settings as sign-off
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
-    puts $channel "setcs sourcepath = ( \$sourcepath '$root' )"
-    close $channel
-
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b run.sp > run.log 2>@1}]
-    cd $here
-    set channel [open [file join $folder run.log]]
-    set log [read $channel]
-    close $channel
+    spiceinit $folder $root
+    lassign [batch $folder run] status log
     if {$status || [regexp -line {^Error} $log]} {
         error "$bench: ngspice failed, see [file join $folder run.log]"
     }

@@ -64,7 +64,7 @@ namespace eval gigota::characterise {
         supply_current  {ibe_ua itotal_ua}
     }
 
-    variable names {tt tt ss slow ff fast}
+    variable names $gigota::header::cornerNames
     variable temperatures {-40 -20 0 27 50 85}
     variable supplies {1.62 1.71 1.8 1.89 1.98}
     variable amplitudes {20 50 100 150 200 250 300}

@@ -18,6 +18,8 @@ namespace eval gigota::header {
 
     # the locked corners: process, temperature, supply
     variable corners {tt 27 1.8  ss -40 1.62  ff 85 1.98}
+    # the names that sign-off gives the locked corners, by process
+    variable cornerNames {tt tt ss slow ff fast}
 }
 
 # -----------------------------------------------------------------------------

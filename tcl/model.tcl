@@ -3,6 +3,7 @@
 # =============================================================================
 
 source [file join [file dirname [file normalize [info script]]] trimsearch.tcl]
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
 
 namespace eval gigota::model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -55,18 +56,9 @@ proc gigota::model::spice {folder name text {tolerant 0}} {
     puts $channel $text
     close $channel
     if {![file exists [file join $folder .spiceinit]]} {
-        set channel [open [file join $folder .spiceinit] w]
-        puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
-        close $channel
+        gigota::bench::spiceinit $folder
     }
-
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b $name.sp > $name.log 2>@1}]
-    cd $here
-    set channel [open [file join $folder $name.log]]
-    set log [read $channel]
-    close $channel
+    lassign [gigota::bench::batch $folder $name] status log
     if {!$tolerant && ($status || [regexp -line -nocase {^\s*error\M} $log])} {
         error "$name: ngspice failed, see [file join $folder $name.log]"
     }
@@ -621,7 +613,7 @@ proc gigota::model::runModel {folder params plan {header {}}} {
     variable reference
 
     set channel [open [file join $folder gigota_params.svh] w]
-    puts $channel "// gigota_params.svh, written by benches/model.tcl from block runs"
+    puts $channel "// gigota_params.svh, written by tcl/model.tcl (gigota::model::runModel) from block runs"
     foreach line $header {
         puts $channel "// $line"
     }
@@ -768,14 +760,9 @@ proc gigota::model::lookUp {table code} {
 # Runs outside sign-off
 # -----------------------------------------------------------------------------
 
-# the locked corners by name: process, temperature, supply
-namespace eval gigota::model {
-    variable locked {tt {tt 27 1.8} slow {ss -40 1.62} fast {ff 85 1.98}}
-}
-
 # Writes header.spice and cells.spice in FOLDER for one corner, with the
 # extracted core and every leaf as sign-off gives them to the model bench.
-# Needs tcl/header.tcl and tcl/bench.tcl.
+# Needs tcl/header.tcl.
 proc gigota::model::prepare {folder corner temp vdd {seed 0} {res ""} {cap ""}} {
     file delete -force $folder
     file mkdir $folder

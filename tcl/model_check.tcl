@@ -50,8 +50,8 @@ if {[lindex $argv 0] eq "--locked"} {
     }
     set csv [lindex $argv 1]
     set rows {}
-    foreach {name settings} $gigota::model::locked {
-        lassign $settings corner temp vdd
+    foreach {corner temp vdd} $gigota::header::corners {
+        set name [dict get $gigota::header::cornerNames $corner]
         puts "model-check: $name ($corner, $temp C, $vdd V)"
         if {[catch {check $name $corner $temp $vdd "" ""} result]} {
             fail "$name: $result"

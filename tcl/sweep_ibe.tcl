@@ -33,6 +33,9 @@ for {set ua $low} {$ua <= $high} {incr ua $step} {
 set vd $gigota::model::vd
 set code $gigota::model::untrimmed
 set upper [file join $root spice gigota.spice]
+set bandText [format %g $band]
+set vdText [format %g [expr {$vd * 1e3}]]
+set fitText "[format %g [expr {$fitLow * 1e6}]] to [format %g [expr {$fitHigh * 1e6}]] uA"
 
 # -----------------------------------------------------------------------------
 # Corners
@@ -42,8 +45,8 @@ set upper [file join $root spice gigota.spice]
 # recorded as failed. A fit or model run that fails stops the sweep.
 set rows {}
 set summary {}
-foreach {name settings} $gigota::model::locked {
-    lassign $settings corner temp vdd
+foreach {corner temp vdd} $gigota::header::corners {
+    set name [dict get $gigota::header::cornerNames $corner]
     set vcm $gigota::header::vcm
     set folder [file join $root build sweep_ibe $name]
     puts "sweep-ibe: $name ($corner, $temp C, $vdd V): fitting the model"
@@ -60,27 +63,23 @@ foreach {name settings} $gigota::model::locked {
     set macro [gigota::model::spice $folder sweep [gigota::model::macroDeck \
         "long I_BE sweep" $header $netlist $upper $vdd $vcm $plan] 1]
 
+    # the line through the origin is fitted on the points that ran
     set gms {}
-    set good {}
+    set fitCurrents {}
+    set fitGms {}
     set k 0
     foreach current $currents {
         if {[catch {gigota::model::secant $macro p$k $vd} gm]} {
             lappend gms ""
         } else {
             lappend gms $gm
-            lappend good $current $gm
+            lappend fitCurrents $current
+            lappend fitGms $gm
         }
         incr k
     }
 
-    # the line through the origin from 25 to 100 uA, on the points that ran
     set slope ""
-    set fitCurrents {}
-    set fitGms {}
-    foreach {current gm} $good {
-        lappend fitCurrents $current
-        lappend fitGms $gm
-    }
     if {[catch {gigota::linefit::fit $fitCurrents $fitGms $fitLow $fitHigh} line]} {
         puts "sweep-ibe: $name: no line fit ($line)"
     } else {
@@ -102,7 +101,7 @@ foreach {name settings} $gigota::model::locked {
         } else {
             set line [expr {$slope * $current}]
             set deviation [expr {($gm / $line - 1.0) * 100.0}]
-            set failure [expr {abs($deviation) > $band ? "outside +/-5 % of the line" : "none"}]
+            set failure [expr {abs($deviation) > $band ? "outside +/-$bandText % of the line" : "none"}]
             lappend rows [format "%s,%s,%.6f,%.6f,%.6f,%.3f,%s" $name $ua [expr {$gm * 1e3}] \
                 [expr {$onModel * 1e3}] [expr {$line * 1e3}] $deviation $failure]
         }
@@ -122,9 +121,9 @@ foreach {name settings} $gigota::model::locked {
 set commit [gigota::commit::stamp $root]
 set channel [open $csv w]
 puts $channel "# written by make sweep-ibe (tcl/sweep_ibe.tcl) at commit $commit on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]"
-puts $channel "# transistors: whole macro with the core extracted by make pex, bias and trim from schematics, code 12, +/-50 mV"
+puts $channel "# transistors: whole macro with the core extracted by make pex, bias and trim from schematics, code $code, +/-$vdText mV"
 puts $channel "# model: model/gigota.sv in Icarus, parameters fitted at the same corner by tcl/model.tcl"
-puts $channel "# line: through the origin, fitted from 25 to 100 uA on the transistors (minimax); failure: simulation error, or more than 5 % off the line"
+puts $channel "# line: through the origin, fitted from $fitText on the transistors (minimax); failure: simulation error, or more than $bandText % off the line"
 puts $channel "corner,ibe_ua,gmt_transistors_ms,gmt_model_ms,line_ms,dev_pct,failure"
 puts $channel [join $rows "\n"]
 close $channel
