@@ -7,6 +7,7 @@ source [file join $root tcl header.tcl]
 source [file join $root tcl bench.tcl]
 source [file join $root tcl options.tcl]
 source [file join $root tcl commit.tcl]
+source [file join $root tcl pool.tcl]
 
 namespace eval gigota::characterise {
     variable root $::root
@@ -186,19 +187,24 @@ proc gigota::characterise::Bench {figure bench name process temp vdd params keys
 # Job runner
 # -----------------------------------------------------------------------------
 
-proc gigota::characterise::start {job} {
+# the run folder of a job and the file that takes its standard error
+proc gigota::characterise::place {job} {
+    variable root
+    set base [file join $root build characterise [dict get $job figure]]
+    dict set job folder [file join $base [dict get $job name]]
+    dict set job errors [file join $base [dict get $job name].err]
+    return $job
+}
+
+# Readies a job's folder and returns its command and error file for the pool.
+proc gigota::characterise::Prepare {job} {
     variable root
     variable settings
-    variable running
     variable cellsPath
 
-    set base [file join $root build characterise [dict get $job figure]]
-    set folder [file join $base [dict get $job name]]
-    set errors [file join $base [dict get $job name].err]
-    file mkdir $base
+    set folder [dict get $job folder]
+    file mkdir [file dirname $folder]
     file delete -force $folder
-    dict set job folder $folder
-    dict set job errors $errors
 
     if {[dict get $job kind] eq "trim"} {
         file mkdir $folder
@@ -217,7 +223,7 @@ proc gigota::characterise::start {job} {
         set command [list [info nameofexecutable] [file join $root benches trim.tcl] \
             --upper $upper]
     } else {
-        set spec [file join $base [dict get $job name].job]
+        set spec [file join [file dirname $folder] [dict get $job name].job]
         Spill $spec [dict create bench [dict get $job bench] folder $folder \
             process [dict get $job process] temp [dict get $job temp] vdd [dict get $job vdd] \
             params [dict get $job params] view [dict get $settings --view] \
@@ -227,78 +233,32 @@ proc gigota::characterise::start {job} {
     }
 
     cd $root
-    if {[catch {open |[list {*}$command 2> $errors] r} channel]} {
-        Finish $job "" "cannot start: $channel"
-        return
-    }
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list [namespace current]::Collect $job $channel]
-    incr running
+    return [list $command [dict get $job errors]]
 }
 
-proc gigota::characterise::Collect {job channel} {
-    variable output
-    variable running
-    set name [dict get $job figure]/[dict get $job name]
-    append output($name) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set failed [catch {close $channel}]
-    incr running -1
-    set text $output($name)
-    unset output($name)
-
-    set problem ""
-    if {$failed} {
-        set channel [open [dict get $job errors]]
-        set lines [split [string trim [read $channel]] "\n"]
-        close $channel
-        set problem [lindex $lines end]
-        if {$problem eq ""} {
-            set problem "exited with an error and no message"
-        }
-    }
-    Finish $job $text $problem
-}
-
-proc gigota::characterise::Finish {job text problem} {
+# No job starts once a run or a figure's assembly has failed (the 1 returned
+# tells the pool). Those running are let finish, so their folders stay whole
+# for a look.
+proc gigota::characterise::Finish {job text failed last} {
     variable results
     variable failures
     variable pending
     set name [dict get $job figure]/[dict get $job name]
-    if {$problem ne ""} {
+    if {$failed} {
+        set problem [expr {$last eq "" ? "exited with an error and no message" : $last}]
         if {![string match "*see *" $problem]} {
             append problem " (see [dict get $job folder])"
         }
         lappend failures "$name: $problem"
-    } else {
-        dict set job output $text
-        dict lappend results [dict get $job figure] $job
-        dict incr pending [dict get $job figure] -1
-        if {[dict get $pending [dict get $job figure]] == 0} {
-            Assemble [dict get $job figure]
-        }
+        return 1
     }
-    Next
-}
-
-# No job starts once one has failed. Those running are let finish, so their
-# folders stay whole for a look.
-proc gigota::characterise::Next {} {
-    variable queue
-    variable running
-    variable settings
-    variable failures
-    while {![llength $failures] && $running < [dict get $settings --jobs] && [llength $queue]} {
-        set job [lindex $queue 0]
-        set queue [lrange $queue 1 end]
-        start $job
+    dict set job output $text
+    dict lappend results [dict get $job figure] $job
+    dict incr pending [dict get $job figure] -1
+    if {[dict get $pending [dict get $job figure]] == 0} {
+        Assemble [dict get $job figure]
     }
-    if {!$running && (![llength $queue] || [llength $failures])} {
-        set ::gigota::characterise::done 1
-    }
+    return [expr {[llength $failures] > 0}]
 }
 
 proc gigota::characterise::Spill {path text} {
@@ -620,8 +580,6 @@ proc gigota::characterise::main {arguments} {
     variable root
     variable figures
     variable settings
-    variable queue
-    variable running 0
     variable results [dict create]
     variable tables [dict create]
     variable failures {}
@@ -665,8 +623,9 @@ proc gigota::characterise::main {arguments} {
     set cellsPath [file join $build cells_$view.spice]
     Spill $cellsPath [gigota::bench::netlist $view]
 
-    set queue [plan $only]
-    foreach job $queue {
+    set queue {}
+    foreach job [plan $only] {
+        lappend queue [place $job]
         dict incr pending [dict get $job figure]
         lappend order [dict get $job figure]/[dict get $job name]
     }
@@ -674,8 +633,8 @@ proc gigota::characterise::main {arguments} {
         [dict get $settings --jobs] at a time, commit [dict get $stamp commit]"
     flush stdout
 
-    Next
-    vwait ::gigota::characterise::done
+    gigota::pool::run $queue [dict get $settings --jobs] \
+        [namespace current]::Prepare [namespace current]::Finish
 
     if {[llength $failures]} {
         foreach failure $failures {

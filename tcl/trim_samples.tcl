@@ -20,6 +20,7 @@ namespace eval gigota::samples {
 source [file join $gigota::samples::root tcl options.tcl]
 source [file join $gigota::samples::root tcl header.tcl]
 source [file join $gigota::samples::root tcl bench.tcl]
+source [file join $gigota::samples::root tcl pool.tcl]
 
 # -----------------------------------------------------------------------------
 # Rows
@@ -263,83 +264,51 @@ proc gigota::samples::summary {rows} {
 # Runs
 # -----------------------------------------------------------------------------
 
-# Starts benches/trim.tcl on one seed in its own folder, from the project
-# root, where the bench finds the upper netlists.
-proc gigota::samples::Start {seed} {
+proc gigota::samples::Folder {seed} {
     variable root
     variable settings
-    variable running
+    return [file join $root build trim_samples [dict get $settings --corner]_$seed]
+}
+
+# Readies one seed's folder and returns, for the pool, the command that runs
+# benches/trim.tcl on it from the project root, where the bench finds the
+# upper netlists.
+proc gigota::samples::Prepare {seed} {
+    variable root
+    variable settings
     variable cells
-    set corner [dict get $settings --corner]
-    set folder [file join $root build trim_samples ${corner}_$seed]
+    set folder [Folder $seed]
     file delete -force $folder
     file mkdir $folder
 
-    if {[catch {
-        Spill [file join $folder header.spice] \
-            [gigota::header::text $corner 27 [dict get $settings --vdd] $seed]
-        Spill [file join $folder cells.spice] $cells
-
-        set ::env(SIGNOFF_HEADER)  [file join $folder header.spice]
-        set ::env(SIGNOFF_NETLIST) [file join $folder cells.spice]
-        set ::env(SIGNOFF_DIR)     $folder
-        cd $root
-        set channel [open |[list [info nameofexecutable] [file join $root benches trim.tcl] \
-            2> [file join $folder trim.err]] r]
-    } message]} {
-        Finish $seed [figures $seed "" $message]
-        return
-    }
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list [namespace current]::Collect $seed $channel $folder]
-    incr running
+    Spill [file join $folder header.spice] \
+        [gigota::header::text [dict get $settings --corner] 27 [dict get $settings --vdd] $seed]
+    Spill [file join $folder cells.spice] $cells
+    set ::env(SIGNOFF_HEADER)  [file join $folder header.spice]
+    set ::env(SIGNOFF_NETLIST) [file join $folder cells.spice]
+    set ::env(SIGNOFF_DIR)     $folder
+    cd $root
+    return [list [list [info nameofexecutable] [file join $root benches trim.tcl]] \
+        [file join $folder trim.err]]
 }
 
-proc gigota::samples::Collect {seed channel folder} {
-    variable output
-    variable running
-    append output($seed) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set failed [catch {close $channel}]
-    incr running -1
-    Spill [file join $folder trim.out] $output($seed)
-
+# A seed that failed keeps its reason in its row, and the others go on.
+proc gigota::samples::Finish {seed text failed last} {
+    variable rows
     set status ok
     if {$failed} {
-        set channel [open [file join $folder trim.err] r]
-        set lines [split [string trim [read $channel]] "\n"]
-        close $channel
-        set status [regsub {^trim: } [lindex $lines end] {}]
+        set status [regsub {^trim: } $last {}]
         if {$status eq ""} {
             set status "bench exited with an error"
         }
     }
-    Finish $seed [figures $seed $output($seed) $status]
-    unset output($seed)
-}
-
-proc gigota::samples::Finish {seed row} {
-    variable rows
+    Spill [file join [Folder $seed] trim.out] $text
+    set row [figures $seed $text $status]
     dict set rows $seed $row
     if {[dict get $row status] ne "ok"} {
         puts stderr "seed $seed: [dict get $row status]"
     }
-    Next
-}
-
-proc gigota::samples::Next {} {
-    variable settings
-    variable running
-    variable seed
-    while {$running < [dict get $settings --jobs] && $seed < [dict get $settings --samples]} {
-        Start [incr seed]
-    }
-    if {!$running && $seed >= [dict get $settings --samples]} {
-        set ::gigota::samples::done 1
-    }
+    return 0
 }
 
 proc gigota::samples::Spill {path text} {
@@ -357,8 +326,6 @@ proc gigota::samples::main {arguments} {
     variable settings
     variable rows
     variable cells
-    variable running 0
-    variable seed 0
 
     set usage "usage: tclsh tcl/trim_samples.tcl ?--corner tt? ?--vdd 1.8?\
         ?--samples 200? ?--jobs 6? ?--csv PATH?"
@@ -381,8 +348,12 @@ proc gigota::samples::main {arguments} {
     dict set settings --csv [file normalize [dict get $settings --csv]]
 
     set rows [dict create]
-    Next
-    vwait ::gigota::samples::done
+    set seeds {}
+    for {set seed 1} {$seed <= [dict get $settings --samples]} {incr seed} {
+        lappend seeds $seed
+    }
+    gigota::pool::run $seeds [dict get $settings --jobs] \
+        [namespace current]::Prepare [namespace current]::Finish
 
     set ordered {}
     foreach number [lsort -integer [dict keys $rows]] {
