@@ -19,6 +19,9 @@ set untrimmed    12
 set bits         5
 set source_ohms  500
 
+# unit devices in the trim array's base leg (XMSBASE in gigota_trim)
+set base_units   31
+
 # Lines that ngspice may print between two markers, and at start-up while
 # it reads the models.
 set answer_lines   5000
@@ -314,6 +317,14 @@ if {[catch {gigota::trim::figures $gms $code $target $untrimmed} figures]} {
     fail $figures
 }
 
+# codes 0 to 7 and 24 to 31 each lie inside one bit-3 block
+if {[catch {
+    dict set figures beta_lo [gigota::trim::beta $gms $base_units 0 7]
+    dict set figures beta_hi [gigota::trim::beta $gms $base_units 24 31]
+} message]} {
+    fail $message
+}
+
 write_trace
 
 # -----------------------------------------------------------------------------
@@ -330,4 +341,7 @@ foreach name {gmt_untrim_ms gmt_trim_ms} {
 for {set k 0} {$k < (1 << $bits) - 1} {incr k} {
     set name [format step_%02d $k]
     puts [format "%s = %.4f" $name [dict get $figures $name]]
+}
+foreach name {beta_lo beta_hi} {
+    puts [format "%s = %.5f" $name [dict get $figures $name]]
 }

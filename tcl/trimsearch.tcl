@@ -3,7 +3,7 @@
 # =============================================================================
 
 namespace eval gigota::trim {
-    namespace export search steps step_max figures
+    namespace export search steps step_max figures beta
 }
 
 # -----------------------------------------------------------------------------
@@ -142,4 +142,45 @@ proc gigota::trim::figures {gms code target untrimmed} {
         incr k
     }
     return $figures
+}
+
+# -----------------------------------------------------------------------------
+# Current exponent
+# -----------------------------------------------------------------------------
+
+# gmT falls as I_B2 to the power beta, with I_B2 = (base + code) units. Returns
+# beta as minus the least-squares slope of ln gmT against ln (base + code)
+# over the codes FIRST to LAST of GMS (a list indexed by code).
+proc gigota::trim::beta {gms base first last} {
+    if {![string is double -strict $base] || $base <= 0} {
+        error "base units must be a positive number, got '$base'"
+    }
+    if {![string is integer -strict $first] || ![string is integer -strict $last]
+            || $first < 0 || $last <= $first} {
+        error "codes $first to $last are not a range of two codes or more"
+    }
+    set xs {}
+    set ys {}
+    for {set code $first} {$code <= $last} {incr code} {
+        if {$code >= [llength $gms]} {
+            error "no gmT at code $code"
+        }
+        set gm [lindex $gms $code]
+        if {![string is double -strict $gm] || $gm != $gm || $gm <= 0} {
+            error "gmT at code $code is '$gm', not a positive number"
+        }
+        lappend xs [expr {log($base + $code)}]
+        lappend ys [expr {log($gm)}]
+    }
+
+    set count [llength $xs]
+    set xMean [expr {[tcl::mathop::+ {*}$xs] / $count}]
+    set yMean [expr {[tcl::mathop::+ {*}$ys] / $count}]
+    set sxy 0.0
+    set sxx 0.0
+    foreach x $xs y $ys {
+        set sxy [expr {$sxy + ($x - $xMean) * ($y - $yMean)}]
+        set sxx [expr {$sxx + ($x - $xMean) ** 2}]
+    }
+    return [expr {-$sxy / $sxx}]
 }

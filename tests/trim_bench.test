@@ -89,6 +89,17 @@ proc expected_gm {code offset} {
     expr {0.5e-3 * sqrt(80 / (59.9 + 1.68 * $code)) * (1 + $offset)}
 }
 
+# the base leg's unit count that the bench fits beta with
+proc base_setting {} {
+    set channel [open [file join $::root benches trim.tcl] r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^set\s+base_units\s+(\d+)\s*$} $text -> units]} {
+        error "benches/trim.tcl sets no base_units"
+    }
+    return $units
+}
+
 proc offset_header {offset} {
     write_file offset_$offset.spice \
         ".temp 27\n.param vdd=1.8\n.param vcm=1.2\n.param standin_offset=$offset\n"
@@ -120,7 +131,7 @@ test trim-1.1 {stand-in at +3 %: every figure} -body {
         }
     }
     list $status $err [dict get $figures code] [dict size $figures] $wrong
-} -result {0 {} 15 39 {}}
+} -result {0 {} 15 41 {}}
 
 test trim-1.2 {figure lines in the documented order} -body {
     lassign [standin] status out err
@@ -198,6 +209,33 @@ test trim-1.10 {upper levels are included after the cells} -body {
     list $status [dict get [figures $out] code]
 } -result {0 15}
 
+test trim-1.11 {beta of the stand-in over codes 0 to 7 and 24 to 31} -body {
+    lassign [standin] status out err
+    set figures [figures $out]
+    set base [base_setting]
+    set wrong {}
+    foreach {name first} {beta_lo 0 beta_hi 24} {
+        set n 8
+        set sx 0.0
+        set sy 0.0
+        set sxx 0.0
+        set sxy 0.0
+        for {set code $first} {$code < $first + $n} {incr code} {
+            set x [expr {log($base + $code)}]
+            set y [expr {log([expected_gm $code 0.03])}]
+            set sx  [expr {$sx + $x}]
+            set sy  [expr {$sy + $y}]
+            set sxx [expr {$sxx + $x * $x}]
+            set sxy [expr {$sxy + $x * $y}]
+        }
+        set expected [expr {-($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
+        if {abs([dict get $figures $name] - $expected) > 1e-4} {
+            lappend wrong "$name [dict get $figures $name] against $expected"
+        }
+    }
+    list $status [lrange [dict keys $figures] end-1 end] $wrong
+} -result {0 {beta_lo beta_hi} {}}
+
 # -----------------------------------------------------------------------------
 # Failures
 # -----------------------------------------------------------------------------
@@ -212,10 +250,14 @@ test trim-2.2 {netlist ngspice cannot load} -body {
         SIGNOFF_NETLIST [file join $cases gigota_unknown.spice]] --upper {}
 } -match glob -result {1 {} {trim: ngspice reported 'Error: unknown subckt*}}
 
+# Whether the bench meets the closed pipe on writing or on reading depends
+# on when the stand-in exits, so either message is a pass.
 test trim-2.3 {ngspice dying mid-run} -body {
-    bench [list SIGNOFF_HEADER $header SIGNOFF_NETLIST $standin] --upper {} \
-        --ngspice [list [info nameofexecutable] [file join $cases fake_ngspice.tcl] dies]
-} -match glob -result {1 {} {trim: ngspice exited before answering*}}
+    lassign [bench [list SIGNOFF_HEADER $header SIGNOFF_NETLIST $standin] --upper {} \
+        --ngspice [list [info nameofexecutable] [file join $cases fake_ngspice.tcl] dies]] \
+        status out err
+    list $status $out [regexp {^trim: ngspice (exited before answering|stopped taking commands)} $err]
+} -result {1 {} 1}
 
 test trim-2.4 {ngspice talking without end} -body {
     bench [list SIGNOFF_HEADER $header SIGNOFF_NETLIST $standin] --upper {} \
@@ -264,6 +306,22 @@ test trim-2.11 {negative gmT (swapped outputs)} -body {
     lassign [standin [offset_header -2.0]] status out err
     list $status $out $err
 } -match glob -result {1 {} {trim: gmT at code 16 is '-*', not a positive number}}
+
+# -----------------------------------------------------------------------------
+# Trim array
+# -----------------------------------------------------------------------------
+
+# Runs after make netlist. A missing netlist is a failure, never a skip.
+test trim-3.1 {the bench's base units match the base leg of gigota_trim} -body {
+    set path [file join $root build netlist gigota_trim.spice]
+    if {![file isfile $path]} {
+        error "$path is missing (make netlist)"
+    }
+    set channel [open $path r]
+    set switches [llength [regexp -all -inline -line {^XMSBASE\S*} [read $channel]]]
+    close $channel
+    list $switches [expr {$switches == [base_setting]}]
+} -match glob -result {* 1}
 
 file delete -force $scratch
 cleanupTests

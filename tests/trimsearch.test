@@ -172,4 +172,61 @@ test trimsearch-3.4 {a missing gmT fails} -body {
     gigota::trim::figures [lreplace [planned 0] 5 5 {}] 15 0.5e-3 12
 } -returnCodes error -result {gmT table holds '', not a positive number}
 
+# -----------------------------------------------------------------------------
+# Current exponent
+# -----------------------------------------------------------------------------
+
+# gmT = 1 mS (base + code)^-exponent, the exponent taken per code
+proc power_law {base exponents} {
+    set table {}
+    set code 0
+    foreach exponent $exponents {
+        lappend table [expr {1e-3 * ($base + $code) ** -$exponent}]
+        incr code
+    }
+    return $table
+}
+
+test trimsearch-4.1 {square-root law: beta 0.5 in both groups} -body {
+    set table [power_law 31 [lrepeat 32 0.5]]
+    list [expr {abs([gigota::trim::beta $table 31 0 7] - 0.5) < 1e-6}] \
+        [expr {abs([gigota::trim::beta $table 31 24 31] - 0.5) < 1e-6}]
+} -result {1 1}
+
+test trimsearch-4.2 {each group gives its own exponent} -body {
+    set exponents [concat [lrepeat 8 0.46] [lrepeat 16 0.3] [lrepeat 8 0.41]]
+    set table [power_law 31 $exponents]
+    list [format %.6f [gigota::trim::beta $table 31 0 7]] \
+        [format %.6f [gigota::trim::beta $table 31 24 31]]
+} -result {0.460000 0.410000}
+
+test trimsearch-4.3 {the base enters the fit} -body {
+    set table [power_law 40 [lrepeat 32 0.5]]
+    expr {abs([gigota::trim::beta $table 31 0 7] - 0.5) > 0.01}
+} -result 1
+
+test trimsearch-4.4 {a missing gmT fails} -body {
+    gigota::trim::beta [lrange [power_law 31 [lrepeat 32 0.5]] 0 27] 31 24 31
+} -returnCodes error -result {no gmT at code 28}
+
+test trimsearch-4.5 {an empty gmT fails} -body {
+    gigota::trim::beta [lreplace [power_law 31 [lrepeat 32 0.5]] 3 3 {}] 31 0 7
+} -returnCodes error -result {gmT at code 3 is '', not a positive number}
+
+test trimsearch-4.6 {a zero gmT fails} -body {
+    gigota::trim::beta [lreplace [power_law 31 [lrepeat 32 0.5]] 26 26 0.0] 31 24 31
+} -returnCodes error -result {gmT at code 26 is '0.0', not a positive number}
+
+test trimsearch-4.7 {a negative gmT fails} -body {
+    gigota::trim::beta [lreplace [power_law 31 [lrepeat 32 0.5]] 0 0 -4e-4] 31 0 7
+} -returnCodes error -result {gmT at code 0 is '-4e-4', not a positive number}
+
+test trimsearch-4.8 {a base of no units fails} -body {
+    gigota::trim::beta [power_law 31 [lrepeat 32 0.5]] 0 0 7
+} -returnCodes error -result {base units must be a positive number, got '0'}
+
+test trimsearch-4.9 {a single code is no fit} -body {
+    gigota::trim::beta [power_law 31 [lrepeat 32 0.5]] 31 7 7
+} -returnCodes error -result {codes 7 to 7 are not a range of two codes or more}
+
 cleanupTests
