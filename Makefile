@@ -8,7 +8,7 @@ VDD    ?= 1.8
 SEED   ?= 0
 RES    ?=
 CAP    ?=
-VIEW   ?= schematic
+VIEW   ?= extracted
 
 CELLS    := gigota_ota1 gigota_ota2 gigota_ota3 gigota_cmfb gigota_bias gigota_trim
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -40,27 +40,15 @@ build/netlist/gigota_core.spice: spice/gigota_core.spice $(CORE_LEAVES)
 # RES and CAP (typical, high, low) default to the process corner's own.
 PASSIVES = $(if $(RES),--res $(RES)) $(if $(CAP),--cap $(CAP))
 
+# VIEW: extracted (the core from make pex, with the bias and trim cells from
+# their schematics), schematic, or for make trim also model (the search on
+# the model, fitted at this corner on the cells and the extracted macro).
+# tcl/sim.tcl and tcl/trim.tcl take the same default and reject other views.
 sim: netlist $(if $(filter extracted,$(VIEW)),pex)
-	tclsh tcl/sim.tcl $(CORNER) $(TEMP) $(VDD) $(PASSIVES) --view $(VIEW)
+	@tclsh tcl/sim.tcl $(CORNER) $(TEMP) $(VDD) $(PASSIVES) --view $(VIEW)
 
-# VIEW: schematic, extracted (the core from make pex) or model (the search on
-# the model, fitted at this corner on the cells and the extracted macro)
-TRIM_DIR   = build/trim/$(CORNER)_$(SEED)_$(VIEW)
-TRIM_CELLS = $(if $(filter schematic,$(VIEW)),$(NETLISTS),build/pex/gigota_core.spice \
-             $(if $(filter model,$(VIEW)),$(NETLISTS),build/netlist/gigota_bias.spice build/netlist/gigota_trim.spice))
-TRIM_ARGS  = $(if $(filter schematic,$(VIEW)),,--upper spice/gigota.spice) $(if $(filter model,$(VIEW)),--view model)
-
-trim: netlist $(if $(filter schematic,$(VIEW)),,pex)
-	@case "$(VIEW)" in schematic|extracted|model) ;; \
-	    *) echo "make trim: VIEW must be schematic, extracted or model, got '$(VIEW)'"; exit 1 ;; esac
-	@tclsh tcl/header.tcl $(CORNER) 27 $(VDD) $(SEED) $(subst --,-,$(PASSIVES)) > /dev/null
-	@rm -rf $(TRIM_DIR) && mkdir -p $(TRIM_DIR)
-	@tclsh tcl/header.tcl $(CORNER) 27 $(VDD) $(SEED) $(subst --,-,$(PASSIVES)) > $(TRIM_DIR)/header.spice
-	@cat $(TRIM_CELLS) > $(TRIM_DIR)/cells.spice
-	@SIGNOFF_HEADER=$(TRIM_DIR)/header.spice \
-	 SIGNOFF_NETLIST=$(TRIM_DIR)/cells.spice \
-	 SIGNOFF_DIR=$(TRIM_DIR) \
-	 tclsh benches/trim.tcl $(TRIM_ARGS) | grep -E '^(code|err_untrim_pct|err_trim_pct) '
+trim: netlist $(if $(filter extracted model,$(VIEW)),pex)
+	@tclsh tcl/trim.tcl $(CORNER) $(VDD) $(SEED) $(PASSIVES) --view $(VIEW)
 
 # the trim on many mismatch samples, outside CI (runs/trim_samples.txt)
 SAMPLES ?= 200

@@ -45,6 +45,18 @@ proc gigota::bench::netlist {{view schematic}} {
     return $text
 }
 
+# the view as a title line names it
+proc gigota::bench::viewName {view} {
+    switch -- $view {
+        schematic { return schematic }
+        extracted { return "extracted core" }
+        model     { return "model" }
+        default {
+            error "view must be schematic, extracted or model, got '$view'"
+        }
+    }
+}
+
 # Writes FOLDER/.spiceinit with the same ngspice settings as sign-off,
 # and ROOT on the source path when given.
 proc gigota::bench::spiceinit {folder {root ""}} {

@@ -1306,8 +1306,11 @@ proc gigota::datasheet::section_trim {data} {
         [Trim [expr {[dict get $trim target] * 1e3}]] mS, and then takes the next code up\
         if it lies nearer the target. The untrimmed code is $untrimmed ($code)."]
     append text "\n" [paragraph "``make trim CORNER=tt SEED=0`` runs the procedure on the\
-        transistors at one corner and mismatch sample and prints the code and the\
-        untrimmed and residual errors. ``make trim VIEW=model`` runs it on the model."]
+        extracted core at one corner and mismatch sample and prints the chosen code, the\
+        untrimmed and residual errors, gmT at both codes, the span, the largest step and\
+        the exponent beta of gmT against I_B2 at the lowest and highest codes.\
+        ``make trim VIEW=schematic`` runs it on the schematic and ``make trim VIEW=model``\
+        on the model."]
     return $text
 }
 

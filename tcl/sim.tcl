@@ -2,42 +2,68 @@
 # sim.tcl             whole-macro figures at one corner, for make sim
 # =============================================================================
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root tcl header.tcl]
-source [file join $root tcl bench.tcl]
-source [file join $root tcl options.tcl]
-
-set usage "usage: tclsh tcl/sim.tcl CORNER TEMP VDD ?--res R? ?--cap C? ?--view schematic|extracted?"
-if {[llength $argv] < 3} {
-    puts stderr "sim: $usage"
-    exit 1
+namespace eval gigota::sim {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable usage "usage: tclsh tcl/sim.tcl CORNER TEMP VDD ?--res R? ?--cap C?\
+        ?--view extracted|schematic?"
 }
-lassign $argv corner temp vdd
 
-set status [catch {
-    set options [gigota::options::parse {--res "" --cap "" --view schematic} \
-        [lrange $argv 3 end] $usage]
-    set view [dict get $options --view]
-    if {$view ni {schematic extracted}} {
-        error "view must be schematic or extracted, got '$view'"
+source [file join $gigota::sim::root tcl header.tcl]
+source [file join $gigota::sim::root tcl bench.tcl]
+source [file join $gigota::sim::root tcl options.tcl]
+
+# -----------------------------------------------------------------------------
+# Arguments
+# -----------------------------------------------------------------------------
+
+# The view's default is the Makefile's VIEW default.
+proc gigota::sim::options {arguments} {
+    variable usage
+    if {[llength $arguments] < 3} {
+        error $usage
     }
-    set header [gigota::header::text $corner $temp $vdd 0 \
-        -res [dict get $options --res] -cap [dict get $options --cap]]
-    set base [file join $root build sim [join [list $corner $temp $vdd \
-        [dict get $options --res] [dict get $options --cap] $view] _]]
+    lassign $arguments corner temp vdd
+    set options [gigota::options::parse {--res "" --cap "" --view extracted} \
+        [lrange $arguments 3 end] $usage]
+    if {[dict get $options --view] ni {schematic extracted}} {
+        error "view must be schematic or extracted, got '[dict get $options --view]'"
+    }
+    return [dict create corner $corner temp $temp vdd $vdd \
+        res [dict get $options --res] cap [dict get $options --cap] \
+        view [dict get $options --view]]
+}
+
+# RES and CAP resolved to the corner's own where not given
+proc gigota::sim::title {settings} {
+    dict with settings {}
+    lassign [gigota::header::passives $corner $res $cap] res cap
+    format "gigota at %s, %s C, %s V, resistors %s, capacitors %s, %s" \
+        $corner $temp $vdd $res $cap [gigota::bench::viewName $view]
+}
+
+# -----------------------------------------------------------------------------
+# Runs and table
+# -----------------------------------------------------------------------------
+
+proc gigota::sim::main {arguments} {
+    variable root
+    set settings [options $arguments]
+    dict with settings {}
+    set header [gigota::header::text $corner $temp $vdd 0 -res $res -cap $cap]
+    set base [file join $root build sim [join [list $corner $temp $vdd $res $cap $view] _]]
     set common [list "vdd = $vdd" "vcm = 1.2"]
 
     # device probes need the schematic's names
     set jobs {
-        dc      dc      {}
-        ac      ac      {}
-        thd     thd     {}
-        noise   noise   {}
-        supply  supply  {}
-        cmlow   cm      {ibe=10e-6}
-        cmhigh  cm      {ibe=100e-6}
-        gainlow gain    {ibe=10e-6}
-        gainhigh gain   {ibe=100e-6}
+        dc       dc       {}
+        ac       ac       {}
+        thd      thd      {}
+        noise    noise    {}
+        supply   supply   {}
+        cmlow    cm       {ibe=10e-6}
+        cmhigh   cm       {ibe=100e-6}
+        gainlow  gain     {ibe=10e-6}
+        gainhigh gain     {ibe=100e-6}
     }
     if {$view eq "schematic"} {
         lappend jobs hrlow headroom {ibe=10e-6} hrhigh headroom {ibe=100e-6}
@@ -47,10 +73,6 @@ set status [catch {
             $header [concat $common $extra] $view]
     }
 
-    lassign [gigota::header::passives $corner [dict get $options --res] \
-        [dict get $options --cap]] res cap
-    set lines [list [format "gigota at %s, %s C, %s V, resistors %s, capacitors %s (%s)" \
-        $corner $temp $vdd $res $cap $view]]
     set rows {
         "gmT, 50 uA, code 12"          dc       gmt_ms       dc       %10.4f mS
         "-3 dB frequency, 100 uA"      ac       f3db_mhz     ac       %10.1f MHz
@@ -88,15 +110,20 @@ set status [catch {
             dict set run($name) least_headroom_mv $least
         }
     }
+
+    set lines [list [title $settings]]
     foreach {label name figure bench format unit} $rows {
         set value [gigota::bench::figure $run($name) $figure $bench]
         lappend lines [string trimright [format "  %-30s $format %s" $label $value $unit]]
     }
-} message]
+    return [join $lines "\n"]
+}
 
 # no figure at all unless every bench ran
-if {$status} {
-    puts stderr "sim: $message"
-    exit 1
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {gigota::sim::main $argv} result]} {
+        puts stderr "sim: $result"
+        exit 1
+    }
+    puts $result
 }
-puts [join $lines "\n"]

@@ -6,11 +6,36 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root tcl bench.tcl]
+source [file join $root tcl sim.tcl]
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
+    gigota_tests.[pid].sim]
+file delete -force $scratch
+file mkdir $scratch
 
 proc sim {args} {
     set status [catch {exec [info nameofexecutable] [file join $::root tcl sim.tcl] {*}$args} output]
     list $status $output
+}
+
+# The commands that make would run for TARGET, with none of the caller's
+# make or corner settings in the environment.
+proc dry_run {target args} {
+    global env
+    set names {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES CORNER TEMP VDD SEED RES CAP VIEW}
+    set saved {}
+    foreach name $names {
+        if {[info exists env($name)]} {
+            lappend saved $name $env($name)
+            unset env($name)
+        }
+    }
+    set status [catch {exec make -n -C $::root $target {*}$args 2>@1} output]
+    array set env $saved
+    if {$status} {
+        error "make -n $target failed: $output"
+    }
+    return $output
 }
 
 # -----------------------------------------------------------------------------
@@ -72,4 +97,39 @@ test sim-2.2 {a figure that a bench printed is returned as printed} -body {
     gigota::bench::figure {gmt_ms 0.5 f3db_mhz 184.2} f3db_mhz ac
 } -result 184.2
 
+# -----------------------------------------------------------------------------
+# Default view and title
+# -----------------------------------------------------------------------------
+
+test sim-3.1 {the script's default view is the extracted core} -body {
+    dict get [gigota::sim::options {tt 27 1.8}] view
+} -result extracted
+
+test sim-3.2 {make sim passes the extracted view by default} -body {
+    regexp -line {^tclsh tcl/sim\.tcl tt 27 1\.8\s+--view extracted$} [dry_run sim]
+} -result 1
+
+test sim-3.3 {make sim builds the extraction for the default view} -body {
+    string match "*make pex: *" [dry_run sim]
+} -result 1
+
+test sim-3.4 {make sim VIEW=schematic passes the schematic view} -body {
+    set output [dry_run sim VIEW=schematic]
+    list [regexp -line {^tclsh tcl/sim\.tcl tt 27 1\.8\s+--view schematic$} $output] \
+        [string match "*make pex: *" $output]
+} -result {1 0}
+
+test sim-3.5 {the title names the extracted core} -body {
+    gigota::sim::title [gigota::sim::options {tt 27 1.8}]
+} -result {gigota at tt, 27 C, 1.8 V, resistors typical, capacitors typical, extracted core}
+
+test sim-3.6 {the title names the schematic and the corner's own passives} -body {
+    gigota::sim::title [gigota::sim::options {ss -40 1.62 --view schematic}]
+} -result {gigota at ss, -40 C, 1.62 V, resistors high, capacitors high, schematic}
+
+test sim-3.7 {the title names passives that were given} -body {
+    gigota::sim::title [gigota::sim::options {ff 85 1.98 --res typical --cap typical}]
+} -result {gigota at ff, 85 C, 1.98 V, resistors typical, capacitors typical, extracted core}
+
+file delete -force $scratch
 cleanupTests
