@@ -64,6 +64,7 @@ proc gigota::sim::main {arguments} {
         cmhigh   cm       {ibe=100e-6}
         gainlow  gain     {ibe=10e-6}
         gainhigh gain     {ibe=100e-6}
+        lnode    lnode    {ibe=100e-6}
     }
     if {$view eq "schematic"} {
         lappend jobs hrlow headroom {ibe=10e-6} hrhigh headroom {ibe=100e-6}
@@ -88,6 +89,8 @@ proc gigota::sim::main {arguments} {
         "R_out per side, 10 uA"        gainlow  rout_kohm    gain     %10.0f kOhm
         "R_out per side, 100 uA"       gainhigh rout_kohm    gain     %10.0f kOhm
         "C_out per side, 100 uA"       gainhigh cout_ff      gain     %10.0f fF
+        "C_L per side, 100 uA"         lnode    c_l_ff       lnode    %10.0f fF
+        "gm2 + G_L per side, 100 uA"   lnode    g_l_us       lnode    %10.1f uS
         "input noise, 1 MHz"           noise    noise_nv     noise    %10.1f nV/rtHz
         "supply current, 100 uA"       supply   itotal_ua    supply   %10.1f uA
     }

@@ -131,5 +131,46 @@ test sim-3.7 {the title names passives that were given} -body {
     gigota::sim::title [gigota::sim::options {ff 85 1.98 --res typical --cap typical}]
 } -result {gigota at ff, 85 C, 1.98 V, resistors typical, capacitors typical, extracted core}
 
+# -----------------------------------------------------------------------------
+# Node L
+# -----------------------------------------------------------------------------
+
+# Needs make netlist and make pex. Extraction adds capacitance only, so the
+# conductance must not move between the views.
+test sim-4.1 {C_L and gm2 + G_L per side on both views at tt} -body {
+    set header [gigota::header::text tt 27 1.8 0]
+    foreach view {schematic extracted} {
+        set figures($view) [gigota::bench::run lnode [file join $scratch lnode_$view] \
+            $header {"vdd = 1.8" "vcm = 1.2" "ibe = 100e-6"} $view]
+    }
+    set wrong {}
+    foreach view {schematic extracted} {
+        set capacitance [gigota::bench::figure $figures($view) c_l_ff lnode]
+        set conductance [gigota::bench::figure $figures($view) g_l_us lnode]
+        if {$capacitance < 10 || $capacitance > 2000} {
+            lappend wrong "$view C_L $capacitance fF"
+        }
+        if {$conductance < 10 || $conductance > 2000} {
+            lappend wrong "$view gm2 + G_L $conductance uS"
+        }
+        foreach name {c_l_1mhz_ff c_l_20mhz_ff} {
+            set value [gigota::bench::figure $figures($view) $name lnode]
+            if {abs($value / $capacitance - 1) > 0.01} {
+                lappend wrong "$view $name $value against $capacitance at 10 MHz"
+            }
+        }
+    }
+    set schematic [dict get $figures(schematic) c_l_ff]
+    set extracted [dict get $figures(extracted) c_l_ff]
+    if {$extracted <= $schematic} {
+        lappend wrong "extracted C_L $extracted fF not above schematic $schematic fF"
+    }
+    set ratio [expr {[dict get $figures(extracted) g_l_us] / [dict get $figures(schematic) g_l_us]}]
+    if {abs($ratio - 1) > 0.01} {
+        lappend wrong "gm2 + G_L differs by a ratio of $ratio between the views"
+    }
+    set wrong
+} -result {}
+
 file delete -force $scratch
 cleanupTests
