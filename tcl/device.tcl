@@ -23,3 +23,10 @@ foreach {corner temp vdd} $gigota::header::corners {
     }
     close $channel
 }
+
+# OTA2's pair device, at 27 C at every corner
+source [file join $root tcl ota2_device.tcl]
+if {[catch gigota::ota2device::all message]} {
+    puts stderr "device: $message"
+    exit 1
+}
