@@ -1,9 +1,9 @@
-* ac: -3 dB frequency of gmT at I_BE = 100 uA
+* ac: -3 dB frequency of gmT at I_BE = 100 uA and a trim code
 * =============================================================================
 * ac.sp                    gmT against frequency into sources at VCM
 * =============================================================================
 
-.param vdd = 1.8 vcm = 1.2 ibe = 100e-6
+.param vdd = 1.8 vcm = 1.2 ibe = 100e-6 code = 12
 .include spice/gigota_core.spice
 .include spice/gigota.spice
 
@@ -13,12 +13,12 @@ vcm  vcm  0 {vcm}
 ibe  vdd  ibe  {ibe}
 iref vdd  iref 10u
 
-* untrimmed code 12 (01100)
-vt4 t4 0 0
-vt3 t3 0 {vdd}
-vt2 t2 0 {vdd}
-vt1 t1 0 0
-vt0 t0 0 0
+* trim code, the untrimmed 12 unless a row sets it
+vt4 t4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
+vt3 t3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+vt2 t2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vt1 t1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vt0 t0 0 {vdd * (code - 2 * floor(code / 2))}
 
 * differential drive from 500 ohm, outputs into sources at VCM
 vip ip0 vcm 0 ac 0.5

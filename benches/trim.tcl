@@ -20,7 +20,7 @@ set bits         5
 set source_ohms  500
 
 # unit devices in the trim array's base leg (XMSBASE in gigota_trim)
-set base_units   31
+set base_units   34
 
 # Lines that ngspice may print between two markers, and at start-up while
 # it reads the models.

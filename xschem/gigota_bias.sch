@@ -98,7 +98,7 @@ N 920 -330 920 -180 {lab=pb}
 N 920 -180 920 -30 {lab=pb}
 C {devices/lab_pin.sym} 920 -180 0 0 {name=l23 sig_type=std_logic lab=pb}
 
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MNR L=6 W=36 nf=6 mult=1 ad=5.22 as=6.96 pd=37.74 ps=50.32 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MNR L=16 W=48 nf=6 mult=1 ad=6.96 as=9.28 pd=49.74 ps=66.32 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 880 0 840 0 {lab=NREF}
 C {devices/lab_pin.sym} 840 0 0 0 {name=l24 sig_type=std_logic lab=NREF}
 N 920 0 950 0 {lab=VSS}

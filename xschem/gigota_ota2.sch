@@ -89,7 +89,7 @@ N 380 -400 350 -400 {lab=VDD}
 C {devices/lab_pin.sym} 350 -400 0 0 {name=l20 sig_type=std_logic lab=VDD}
 T {load} 470 -445 0 0 0.2 0.2 {layer=4}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=M2A L=1 W=3.2 nf=2 mult=1 ad=0.464 as=0.928 pd=3.78 ps=7.56 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=M2A L=2.5 W=6.2 nf=2 mult=1 ad=0.899 as=1.798 pd=6.78 ps=13.56 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N -20 -200 -40 -200 {lab=LP}
 N -40 -200 -40 -260 {lab=LP}
 N -40 -260 20 -260 {lab=LP}
@@ -99,8 +99,8 @@ N 20 -260 20 -230 {lab=LP}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l21 sig_type=std_logic lab=LP}
 N 20 -200 50 -200 {lab=VSS}
 C {devices/lab_pin.sym} 50 -200 0 1 {name=l22 sig_type=std_logic lab=VSS}
-T {2 units of the OTA3 device, same density} -70 -245 0 1 0.2 0.2 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -200 0 1 {name=M2B L=1 W=3.2 nf=2 mult=1 ad=0.464 as=0.928 pd=3.78 ps=7.56 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {6.2/2.5: long, so gm2 keeps its square law over the trim} -70 -245 0 1 0.2 0.2 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -200 0 1 {name=M2B L=2.5 W=6.2 nf=2 mult=1 ad=0.899 as=1.798 pd=6.78 ps=13.56 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N 420 -200 440 -200 {lab=LN}
 N 440 -200 440 -260 {lab=LN}
 N 440 -260 380 -260 {lab=LN}
@@ -135,27 +135,15 @@ C {devices/lab_pin.sym} 1300 -330 3 0 {name=l30 sig_type=std_logic lab=LCMS}
 N 1280 -400 1250 -400 {lab=VSS}
 C {devices/lab_pin.sym} 1250 -400 0 0 {name=l31 sig_type=std_logic lab=VSS}
 T {200 kOhm sense} 1450 -405 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -100 0 0 {name=CFA model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-N 800 -130 800 -170 {lab=LP}
-C {devices/lab_pin.sym} 800 -170 1 0 {name=l32 sig_type=std_logic lab=LP}
-N 800 -70 800 -30 {lab=LCMS}
-C {devices/lab_pin.sym} 800 -30 3 0 {name=l33 sig_type=std_logic lab=LCMS}
-T {32 fF, cancels the sense pole} 950 -105 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -100 0 0 {name=CFB model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-N 1300 -130 1300 -170 {lab=LN}
-C {devices/lab_pin.sym} 1300 -170 1 0 {name=l34 sig_type=std_logic lab=LN}
-N 1300 -70 1300 -30 {lab=LCMS}
-C {devices/lab_pin.sym} 1300 -30 3 0 {name=l35 sig_type=std_logic lab=LCMS}
-T {32 fF} 1450 -105 0 0 0.2 0.2 {layer=4}
 
 T {compensation} 760 70 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 220 0 0 {name=CCA model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 220 0 0 {name=CCA model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 N 800 190 800 150 {lab=PL}
 C {devices/lab_pin.sym} 800 150 1 0 {name=l36 sig_type=std_logic lab=PL}
 N 800 250 800 290 {lab=LCMS}
 C {devices/lab_pin.sym} 800 290 3 0 {name=l37 sig_type=std_logic lab=LCMS}
-T {compensation to the sense node, 72 fF each: common mode only, so L carries no Miller load} 950 215 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 220 0 0 {name=CCB model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+T {compensation to the sense node, 128 fF each: common mode only, so L carries no Miller load} 950 215 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 220 0 0 {name=CCB model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 N 1300 190 1300 150 {lab=PL}
 C {devices/lab_pin.sym} 1300 150 1 0 {name=l38 sig_type=std_logic lab=PL}
 N 1300 250 1300 290 {lab=LCMS}

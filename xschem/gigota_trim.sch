@@ -34,7 +34,7 @@ N -180 -100 -150 -100 {lab=VSS}
 C {devices/lab_pin.sym} -260 -100 0 0 {name=l4 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} -150 -100 0 1 {name=l5 sig_type=std_logic lab=VSS}
 T {6 leg cascodes, so the mirror drains match} -140 -130 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} -200 100 0 0 {name=MMIN[5:0] L=6 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -200 100 0 0 {name=MMIN[5:0] L=16 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -180 70 -180 40 {lab=low_in}
 N -180 130 -180 160 {lab=VSS}
 N -220 100 -260 100 {lab=NREF}
@@ -45,8 +45,8 @@ T {6 units, so I_u = I_REF / 6} -140 70 0 0 0.2 0.2 {layer=4}
 N -180 -40 -180 0 {lab=low_in}
 N -180 0 -180 40 {lab=low_in}
 C {devices/lab_pin.sym} -180 0 0 1 {name=l8 sig_type=std_logic lab=low_in}
-T {base leg: 31 units} 260 -450 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=MSBASE[30:0] L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {base leg: 34 units} 260 -450 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=MSBASE[33:0] L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 320 -330 320 -360 {lab=TAIL}
 N 320 -270 320 -240 {lab=high_base}
 N 280 -300 240 -300 {lab=VDD}
@@ -54,7 +54,7 @@ N 320 -300 350 -300 {lab=VSS}
 C {devices/lab_pin.sym} 240 -300 0 0 {name=l9 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 350 -300 0 1 {name=l10 sig_type=std_logic lab=VSS}
 T {1/0.15: 2.5 mV drop at 1.7 uA} 360 -330 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=MCBASE[30:0] L=1 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=MCBASE[33:0] L=1 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 320 -130 320 -160 {lab=high_base}
 N 320 -70 320 -40 {lab=low_base}
 N 280 -100 240 -100 {lab=IREF}
@@ -62,14 +62,14 @@ N 320 -100 350 -100 {lab=VSS}
 C {devices/lab_pin.sym} 240 -100 0 0 {name=l11 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 350 -100 0 1 {name=l12 sig_type=std_logic lab=VSS}
 T {6/1: stays saturated down to TAIL = 0.25 V} 360 -130 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MMBASE[30:0] L=6 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MMBASE[33:0] L=16 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 320 70 320 40 {lab=low_base}
 N 320 130 320 160 {lab=VSS}
 N 280 100 240 100 {lab=NREF}
 N 320 100 350 100 {lab=VSS}
 C {devices/lab_pin.sym} 240 100 0 0 {name=l13 sig_type=std_logic lab=NREF}
 C {devices/lab_pin.sym} 350 100 0 1 {name=l14 sig_type=std_logic lab=VSS}
-T {6/6: sigma(I)/I of 0.9 % per unit} 360 70 0 0 0.2 0.2 {layer=4}
+T {8/16: sigma(I)/I of 0.37 % per unit} 360 70 0 0 0.2 0.2 {layer=4}
 C {devices/lab_pin.sym} 320 -360 1 0 {name=l15 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 320 160 3 0 {name=l16 sig_type=std_logic lab=VSS}
 N 320 -240 320 -200 {lab=high_base}
@@ -95,7 +95,7 @@ N 740 -100 770 -100 {lab=VSS}
 C {devices/lab_pin.sym} 660 -100 0 0 {name=l21 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 770 -100 0 1 {name=l22 sig_type=std_logic lab=VSS}
 T {unit cascode, same as the base leg} 780 -130 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 720 100 0 0 {name=MM0 L=6 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 100 0 0 {name=MM0 L=16 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 740 70 740 40 {lab=low_bit0}
 N 740 130 740 160 {lab=VSS}
 N 700 100 660 100 {lab=NREF}
@@ -128,7 +128,7 @@ N 1160 -100 1190 -100 {lab=VSS}
 C {devices/lab_pin.sym} 1080 -100 0 0 {name=l31 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 1190 -100 0 1 {name=l32 sig_type=std_logic lab=VSS}
 T {unit cascode, same as the base leg} 1200 -130 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 100 0 0 {name=MM1[1:0] L=6 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 100 0 0 {name=MM1[1:0] L=16 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1160 70 1160 40 {lab=low_bit1}
 N 1160 130 1160 160 {lab=VSS}
 N 1120 100 1080 100 {lab=NREF}
@@ -161,7 +161,7 @@ N 1580 -100 1610 -100 {lab=VSS}
 C {devices/lab_pin.sym} 1500 -100 0 0 {name=l41 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 1610 -100 0 1 {name=l42 sig_type=std_logic lab=VSS}
 T {unit cascode, same as the base leg} 1620 -130 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 100 0 0 {name=MM2[3:0] L=6 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 100 0 0 {name=MM2[3:0] L=16 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1580 70 1580 40 {lab=low_bit2}
 N 1580 130 1580 160 {lab=VSS}
 N 1540 100 1500 100 {lab=NREF}
@@ -194,7 +194,7 @@ N 2000 -100 2030 -100 {lab=VSS}
 C {devices/lab_pin.sym} 1920 -100 0 0 {name=l51 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 2030 -100 0 1 {name=l52 sig_type=std_logic lab=VSS}
 T {unit cascode, same as the base leg} 2040 -130 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 1980 100 0 0 {name=MM3[7:0] L=6 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1980 100 0 0 {name=MM3[7:0] L=16 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 2000 70 2000 40 {lab=low_bit3}
 N 2000 130 2000 160 {lab=VSS}
 N 1960 100 1920 100 {lab=NREF}
@@ -227,7 +227,7 @@ N 2420 -100 2450 -100 {lab=VSS}
 C {devices/lab_pin.sym} 2340 -100 0 0 {name=l61 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 2450 -100 0 1 {name=l62 sig_type=std_logic lab=VSS}
 T {unit cascode, same as the base leg} 2460 -130 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 100 0 0 {name=MM4[15:0] L=6 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 100 0 0 {name=MM4[15:0] L=16 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 2420 70 2420 40 {lab=low_bit4}
 N 2420 130 2420 160 {lab=VSS}
 N 2380 100 2340 100 {lab=NREF}
