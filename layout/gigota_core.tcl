@@ -354,6 +354,7 @@ set ota2_load_dmy  [mos $plvt 6.4  2   1]
 set ota2_mirror    [mos $plvt 1    1   1]
 set ota2_amp       [mos $nlvt 0.5  8   1]
 set ota2_mat       [mos $nstd 0.7  2   1]
+set ota2_pair      [mos $nlvt 3.1  2.5 1]
 set unit           [mos $nlvt 1.6  1   1]
 set ota3_load      [mos $plvt 21   4   4]
 set ota3_load_dmy  [mos $plvt 21   4   1]
@@ -370,8 +371,7 @@ set cmfb_mat       $ota1_mto
 # some back.
 set res_215        [device $rpo {l 27.195 nx 8  snake 1 guard 0}]
 set res_2190       [device $rpo {l 27.3   nx 80 snake 1 guard 0}]
-set mim_4          [device $mim {w 4  l 4}]
-set mim_6          [device $mim {w 6  l 6}]
+set mim_8          [device $mim {w 8  l 8}]
 set mim_7          [device $mim {w 7  l 7}]
 set mim_24         [device $mim {w 24 l 24}]
 
@@ -402,11 +402,15 @@ set ota2_amps [concat [group ota2_ma DABD [dict create D [list $ota2_amp VSS VSS
 set ota1_cascodes [group ota1_mc DABBAD [dict create D [list $cascode_dmy VSS VSS VSS] \
     A [list $ota1_cascode ncas lp xa1] B [list $ota1_cascode ncas ln xb1]]]
 
-# M2A/M2B (A, B) and M3A/M3B (a, b) in one array. With five units of M3 on
-# each side the centroid can only fall on a unit, so the middle is a dummy.
-set units [group unit DabABabbDabaBAabD [dict create D [list $unit VSS VSS VSS] \
-    a [list $unit lp xa3 s3] b [list $unit ln xb3 s3] \
-    A [list $unit lp lp tail2] B [list $unit ln ln tail2]]]
+# OTA2's diode pair, two fingers a side, between OTA1's cascodes and OTA3's
+# units so that L stays short
+set ota2_pairs [group ota2_m2 DABBAD [dict create D [list $ota2_pair VSS VSS VSS] \
+    A [list $ota2_pair lp lp tail2] B [list $ota2_pair ln ln tail2]]]
+
+# Five units a side have no mirror-symmetric order, so the units sit at
+# offsets -5, -2, 1, 2, 4 (a) and -4, -3, -1, 3, 5 (b) about a middle dummy.
+set units [group unit DabbabDaababD [dict create D [list $unit VSS VSS VSS] \
+    a [list $unit lp xa3 s3] b [list $unit ln xb3 s3]]]
 set ota3_cascodes [group ota3_mc DABBAD [dict create D [list $cascode_dmy VSS VSS VSS] \
     A [list $ota3_cascode ncas outp xa3] B [list $ota3_cascode ncas outn xb3]]]
 set cmfb_amps [concat [group cmfb_ma DABBAD [dict create D [list $cmfb_amp VSS VSS VSS] \
@@ -426,9 +430,9 @@ set tails [list ota1_mtc $ota1_mtc tailc1 s1 t1  ota1_mtb $ota1_mtb tailg1 t1 VS
 # =============================================================================
 
 # columns, set by the PMOS row
-set x_ota2    1.8
-set x_mirror  [expr {$x_ota2 + [span $ota2_loads] + 1.5}]
-set x_ota1    [expr {$x_mirror + [span $ota2_mirrors] + 1.5}]
+set x_mirror  1.8
+set x_ota2    [expr {$x_mirror + [span $ota2_mirrors] + 1.5}]
+set x_ota1    [expr {$x_ota2 + [span $ota2_loads] + 1.5}]
 set x_ota3    [expr {$x_ota1 + [span $ota1_loads] + 1.5}]
 set x_cmfb    [expr {$x_ota3 + [span $ota3_loads] + 1.5}]
 set x_right   [expr {$x_cmfb + [span $cmfb_mirrors] + 1.8}]
@@ -467,14 +471,15 @@ set n1 [mos_row p [expr {$x_amp2 - 1.8}] $x_right [expr {[at n2 top] - 0.6}] \
     {{vcm2 nbias2 lp vcmc nbiasc} {lcmg ncas cmg} {ln}} \
     {{ad2 lp adc} {as2 xa1 xa3 asc} {pl ln pcmfb} {tail2 outp} {xb1 xb3} {s3 outn}} \
     [concat [lay $x_amp2 $ota2_amps] [lay $x_c1 $ota1_cascodes] \
-        [lay [expr {$x_c1 + [span $ota1_cascodes] + 1.5}] $units] \
-        [lay [expr {$x_ota3 + 2}] $ota3_cascodes] \
+        [lay [set x_pair [expr {$x_c1 + [span $ota1_cascodes] + 1.5}]] $ota2_pairs] \
+        [lay [set x_units [expr {$x_pair + [span $ota2_pairs] + 1.5}]] $units] \
+        [lay [expr {$x_units + [span $units] + 1.5}] $ota3_cascodes] \
         [lay [expr {$x_right - 1.8 - [span $cmfb_amps]}] $cmfb_amps]]]
 
 # PMOS row
 set p [mos_row n 0 $x_right [expr {[at n1 top] + 1.5}] \
     {{ad2 pload adc} {pl pcmfb}} {{lp outp adc} {ncas ad2} {ln outn pcmfb} {pl}} \
-    [concat [lay $x_ota2 $ota2_loads] [lay $x_mirror $ota2_mirrors] \
+    [concat [lay $x_mirror $ota2_mirrors] [lay $x_ota2 $ota2_loads] \
         [lay $x_ota1 $ota1_loads] [lay $x_ota3 $ota3_loads] [lay $x_cmfb $cmfb_mirrors]]]
 
 # =============================================================================
@@ -492,8 +497,12 @@ riser [expr {[from n2 xb1] + 1.8}] [at n2 xb1] [at n1 xb1]
 riser [expr {[upto n2 xa1] - 0.4}] [at n2 xa1] [at n1 xa1]
 
 # L nets: load drains, cascode drains, unit gates
-riser 90.0 [at n1 lp] [at n1 g.lp] [at p lp]
-riser 92.0 [at n1 ln] [at n1 g.ln] [at p ln]
+foreach {net x} {lp 90.0 ln 92.0} {
+    reach n1 $net $x
+    reach n1 g.$net $x
+    reach p $net $x
+    riser $x [at n1 $net] [at n1 g.$net] [at p $net]
+}
 
 # tail biases on metal4, shared with OTA3
 set y_tailc [expr {[at n2 g.inp] - 4.8}]
@@ -518,33 +527,20 @@ reach n1 pl $x
 reach p g.pl $x
 riser $x [at n1 pl] [at p pl] [at p g.pl]
 
-# capacitors, left of the upper NMOS row
-set ota2_cfa [mim $mim_4 ota2_cfa 2.6 32.0]
-set ota2_cfb [mim $mim_4 ota2_cfb [expr {[side $ota2_cfa plate 2] + 1.5}] 32.0]
-set ota2_cca [mim $mim_6 ota2_cca 2.6 38.0]
-set ota2_ccb [mim $mim_6 ota2_ccb [expr {[side $ota2_cca plate 2] + 1.5}] 38.0]
+# compensation capacitors below the upper NMOS row, either side of the L
+# risers
+set ota2_cca [mim $mim_8 ota2_cca 2.6 32.0]
+set ota2_ccb [mim $mim_8 ota2_ccb [expr {[lindex $ota2_ln 0] + 2.0}] 32.0]
 
-# lp: sense end, CFA top
-set y_lp 30.2
-lassign $ota2_lp x y
-via_stack $x $y m1 m3
-riser $x $y [at p lp]
-via_stack $x $y_lp m3 m4
-set xt [mid_x $ota2_cfa top]
-wire m4 0.3 $xt $y_lp $x $y_lp
-wire m4 0.3 $xt $y_lp $xt [expr {[side $ota2_cfa top 1] + 0.2}]
+# lp and ln: sense ends up to the load drains
+foreach {net end} [list lp $ota2_lp ln $ota2_ln] {
+    lassign $end x y
+    via_stack $x $y m1 m3
+    reach p $net $x
+    riser $x $y [at p $net]
+}
 
-# ln: sense end, CFB top
-set y_ln 31.0
-lassign $ota2_ln x y
-via_stack $x $y m1 m3
-riser $x $y [at p ln]
-via_stack $x $y_ln m3 m4
-set xt [expr {[side $ota2_cfb top 0] + 1.6}]
-wire m4 0.3 $xt $y_ln $x $y_ln
-wire m4 0.3 $xt $y_ln $xt [expr {[side $ota2_cfb top 1] + 0.2}]
-
-# lcms: both outer sense ends, CF and CC bottom plates. The CC pair goes to
+# lcms: both outer sense ends and the bottom plates. The capacitors go to
 # the sense node, not to L, so that L carries no compensation load.
 set y_lcms 25.0
 lassign $ota2_lcms_b xb yb
@@ -553,19 +549,20 @@ foreach {x y} [concat $ota2_lcms_a $ota2_lcms_b] {
     via_stack $x $y_lcms m3 m4
     wire m3 0.3 $x $y_lcms $x $y
 }
-wire m3 0.3 [lindex $ota2_lcms_a 0] $y_lcms [lindex $ota2_lcms_a 0] [expr {[side $ota2_cfb plate 1] + 0.5}]
 wire m4 0.3 [lindex $ota2_lcms_a 0] $y_lcms $xb $y_lcms
-wire m3 0.5 [expr {[side $ota2_cfa plate 2] - 0.2}] 34.2 [expr {[side $ota2_cfb plate 0] + 0.2}] 34.2
-set xc [expr {[side $ota2_cfa plate 0] + 1.0}]
-wire m3 0.5 $xc [expr {[side $ota2_cfa plate 3] - 0.2}] $xc [expr {[side $ota2_cca plate 1] + 0.2}]
-set xc [expr {([side $ota2_ccb plate 0] + [side $ota2_cfb plate 2]) / 2}]
-wire m3 0.5 $xc [expr {[side $ota2_cfb plate 3] - 0.2}] $xc [expr {[side $ota2_ccb plate 1] + 0.2}]
+set y_plate [expr {[side $ota2_cca plate 1] + 0.5}]
+foreach x [list [lindex $ota2_lcms_a 0] $xb] {
+    wire m3 0.3 $x $y_lcms $x $y_plate
+}
+wire m3 0.3 [lindex $ota2_lcms_a 0] $y_plate [expr {[side $ota2_cca plate 2] - 0.3}] $y_plate
+puts "layout: cca [dict get $ota2_cca plate] ccb [dict get $ota2_ccb plate] lp $ota2_lp ln $ota2_ln lcms $ota2_lcms_a $ota2_lcms_b x_units $x_units x_pair $x_pair units_end [expr {$x_units + [span $units]}] n2_end $n2_end"
 
 # pl: both Miller top plates
 set y_pl 46.0
 riser 24.5 [at p g.pl] $y_pl
 via_stack 24.5 $y_pl m3 m4
-wire m4 0.3 [mid_x $ota2_cca top] $y_pl 24.5 $y_pl
+wire m4 0.3 [mid_x $ota2_cca top] $y_pl [mid_x $ota2_ccb top] $y_pl
+wire m4 0.3 24.5 $y_pl [mid_x $ota2_ccb top] $y_pl
 foreach cap [list $ota2_cca $ota2_ccb] {
     wire m4 0.3 [mid_x $cap top] $y_pl [mid_x $cap top] [expr {[side $cap top 3] - 0.2}]
 }
