@@ -555,7 +555,6 @@ foreach x [list [lindex $ota2_lcms_a 0] $xb] {
     wire m3 0.3 $x $y_lcms $x $y_plate
 }
 wire m3 0.3 [lindex $ota2_lcms_a 0] $y_plate [expr {[side $ota2_cca plate 2] - 0.3}] $y_plate
-puts "layout: cca [dict get $ota2_cca plate] ccb [dict get $ota2_ccb plate] lp $ota2_lp ln $ota2_ln lcms $ota2_lcms_a $ota2_lcms_b x_units $x_units x_pair $x_pair units_end [expr {$x_units + [span $units]}] n2_end $n2_end"
 
 # pl: both Miller top plates
 set y_pl 46.0

@@ -57,6 +57,7 @@ proc gigota::sim::main {arguments} {
     set jobs {
         dc       dc       {}
         ac       ac       {}
+        accode0  ac       {code=0}
         thd      thd      {}
         noise    noise    {}
         supply   supply   {}
@@ -77,6 +78,7 @@ proc gigota::sim::main {arguments} {
     set rows {
         "gmT, 50 uA, code 12"          dc       gmt_ms       dc       %10.4f mS
         "-3 dB frequency, 100 uA"      ac       f3db_mhz     ac       %10.1f MHz
+        "-3 dB frequency, code 0"      accode0  f3db_mhz     ac       %10.1f MHz
         "THD, 200 mVpp, 1 MHz"         thd      thd_db       thd      %10.1f dB
         "output CM error, 10 uA"       cmlow    cm_err_mv    cm       %10.1f mV
         "output CM error, 100 uA"      cmhigh   cm_err_mv    cm       %10.1f mV
