@@ -14,7 +14,7 @@ CELLS    := gigota_ota1 gigota_ota2 gigota_ota3 gigota_cmfb gigota_bias gigota_t
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlist sim trim trim-samples trim-unit device test layout drc lvs pex picture model-check model-record sweep-ibe datasheet characterise signoff-record clean
+.PHONY: all netlist sim trim trim-samples trim-array trim-unit device test layout drc lvs pex picture model-check model-record sweep-ibe datasheet characterise signoff-record clean
 
 all: netlist
 
@@ -56,6 +56,11 @@ JOBS    ?= 6
 trim-samples: netlist
 	tclsh tcl/trim_samples.tcl --corner $(CORNER) --vdd $(VDD) --samples $(SAMPLES) \
 	    --jobs $(JOBS) --csv runs/trim_samples_$(CORNER).csv
+
+# base leg and untrimmed code from gmT against I_B2 at the three corners
+# and 20 samples, outside CI (runs/trim_array.txt)
+trim-array: netlist pex
+	tclsh tcl/trim_array.tcl
 
 # mismatch of the LSB unit over 40 seeds, outside CI (runs/trim_unit.txt)
 trim-unit: netlist
