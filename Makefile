@@ -53,9 +53,9 @@ trim: netlist $(if $(filter extracted model,$(VIEW)),pex)
 # the trim on many mismatch samples, outside CI (runs/trim_samples.txt)
 SAMPLES ?= 200
 JOBS    ?= 6
-trim-samples: netlist
+trim-samples: netlist $(if $(filter extracted,$(VIEW)),pex)
 	tclsh tcl/trim_samples.tcl --corner $(CORNER) --vdd $(VDD) --samples $(SAMPLES) \
-	    --jobs $(JOBS) --csv runs/trim_samples_$(CORNER).csv
+	    --jobs $(JOBS) --view $(VIEW) --csv runs/trim_samples_$(CORNER).csv
 
 # base leg and untrimmed code from gmT against I_B2 at the three corners
 # and 20 samples, outside CI (runs/trim_array.txt)

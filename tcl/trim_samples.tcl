@@ -288,7 +288,10 @@ proc gigota::samples::Prepare {seed} {
     set ::env(SIGNOFF_NETLIST) [file join $folder cells.spice]
     set ::env(SIGNOFF_DIR)     $folder
     cd $root
-    return [list [list [info nameofexecutable] [file join $root benches trim.tcl]] \
+    # the extracted netlist already holds the core
+    set upper [expr {[dict get $settings --view] eq "extracted"
+        ? {--upper spice/gigota.spice} : {}}]
+    return [list [list [info nameofexecutable] [file join $root benches trim.tcl] {*}$upper] \
         [file join $folder trim.err]]
 }
 
@@ -328,9 +331,10 @@ proc gigota::samples::main {arguments} {
     variable cells
 
     set usage "usage: tclsh tcl/trim_samples.tcl ?--corner tt? ?--vdd 1.8?\
-        ?--samples 200? ?--jobs 6? ?--csv PATH?"
+        ?--samples 200? ?--jobs 6? ?--view extracted|schematic? ?--csv PATH?"
     set settings [gigota::options::parse \
-        {--corner tt --vdd 1.8 --samples 200 --jobs 6 --csv {}} $arguments $usage]
+        {--corner tt --vdd 1.8 --samples 200 --jobs 6 --view extracted --csv {}} \
+        $arguments $usage]
     foreach name {--samples --jobs} {
         set value [dict get $settings $name]
         if {![string is integer -strict $value] || $value < 1} {
@@ -341,7 +345,11 @@ proc gigota::samples::main {arguments} {
     gigota::header::text $corner 27 [dict get $settings --vdd] 1
 
     # read once, so a netlist rebuilt during the run reaches no sample
-    set cells [gigota::bench::netlist]
+    set view [dict get $settings --view]
+    if {$view ni {schematic extracted}} {
+        error "view must be schematic or extracted, got '$view'"
+    }
+    set cells [gigota::bench::netlist $view]
     if {[dict get $settings --csv] eq ""} {
         dict set settings --csv [file join $root build trim_samples $corner.csv]
     }
@@ -361,7 +369,7 @@ proc gigota::samples::main {arguments} {
     }
     write_csv [dict get $settings --csv] $ordered $corner
     puts "trim samples at $corner, 27 C, [dict get $settings --vdd] V,\
-        seeds 1 to [dict get $settings --samples]"
+        seeds 1 to [dict get $settings --samples], [gigota::bench::viewName $view]"
     puts [summary $ordered]
     puts "csv: [dict get $settings --csv]"
 

@@ -236,7 +236,11 @@ test samples-5.2 {bad job count: exit 1 before any sample} -body {
     script --jobs 0 --csv [file join $scratch none.csv]
 } -result {1 {trim_samples: --jobs must be a whole number of at least 1, got '0'}}
 
-test samples-5.3 {unknown option: exit 1} -body {
+test samples-5.3 {a view with no trim samples: exit 1 before any sample} -body {
+    script --view model --csv [file join $scratch none.csv]
+} -result {1 {trim_samples: view must be schematic or extracted, got 'model'}}
+
+test samples-5.4 {unknown option: exit 1} -body {
     lindex [script --seeds 5] 0
 } -result 1
 
