@@ -351,7 +351,7 @@ set ota1_mtb       [mos $nstd 5    1   11]
 set ota1_mto       [mos $nstd 1    2   1]
 set ota2_load      [mos $plvt 6.4  2   4]
 set ota2_load_dmy  [mos $plvt 6.4  2   1]
-set ota2_mirror    [mos $plvt 1    1   1]
+set ota2_mirror    [mos $plvt 2    2   1]
 set ota2_amp       [mos $nlvt 0.5  8   1]
 set ota2_mat       [mos $nstd 0.7  2   1]
 set ota2_pair      [mos $nlvt 3.1  2.5 1]
@@ -496,8 +496,8 @@ riser $x [at n2 ncasd] [at n2 g.ncasg] [at n1 g.ncas]
 riser [expr {[from n2 xb1] + 1.8}] [at n2 xb1] [at n1 xb1]
 riser [expr {[upto n2 xa1] - 0.4}] [at n2 xa1] [at n1 xa1]
 
-# L nets: load drains, cascode drains, unit gates
-foreach {net x} {lp 90.0 ln 92.0} {
+# L nets: load drains, cascode drains, unit gates, over OTA2's pair
+foreach {net x} [list lp [expr {$x_pair + 6.3}] ln [expr {$x_pair + 8.3}]] {
     reach n1 $net $x
     reach n1 g.$net $x
     reach p $net $x
@@ -582,6 +582,7 @@ set y_outn 23.4
 foreach {net end y} [list outp $outp_end $y_outp outn $outn_end $y_outn] {
     lassign $end x y_end
     reach n1 $net $x
+    reach p $net $x
     via_stack $x $y_end m1 m3
     riser $x $y [at n1 $net] [at p $net]
     via_stack $x $y m3 m4
@@ -630,17 +631,19 @@ wire m3 0.3 [expr {[side $cmfb_cfb plate 2] - 0.2}] $y $x $y
 wire m3 0.3 $x $y $x $y_cms
 via_stack $x $y_cms m3 m4
 
-# error amplifier output: OTA3 load gates, mirror, Miller top plates
+# error amplifier output: OTA3 load gates, mirror, Miller top plates. The
+# CMFB's risers are placed from the CMFB mirror's column.
+set x_pc [expr {$x_cmfb + 1.37}]
 set y_pc 28.6
-reach p g.pcmfb 210.0
-reach p pcmfb 210.0
-riser 210.0 $y_pc [at n1 pcmfb] [at p pcmfb] [at p g.pcmfb]
-via_stack 210.0 $y_pc m3 m4
-wire m4 0.3 [mid_x $cmfb_cca top] $y_pc 210.0 $y_pc
+reach p g.pcmfb $x_pc
+reach p pcmfb $x_pc
+riser $x_pc $y_pc [at n1 pcmfb] [at p pcmfb] [at p g.pcmfb]
+via_stack $x_pc $y_pc m3 m4
+wire m4 0.3 [mid_x $cmfb_cca top] $y_pc $x_pc $y_pc
 foreach cap [list $cmfb_cca $cmfb_ccb] {
     wire m4 0.3 [mid_x $cap top] $y_pc [mid_x $cap top] [expr {[side $cap top 3] - 0.2}]
 }
-riser 214.5 [at n1 adc] [at p adc] [at p g.adc]
+riser [expr {$x_cmfb + 5.87}] [at n1 adc] [at p adc] [at p g.adc]
 
 # amplifier reference and bias on metal4, over the upper NMOS row
 set y_vcm [expr {[at n1 g.vcm2] - 4.4}]
@@ -648,7 +651,7 @@ set y_nbias [expr {[at n1 g.vcm2] - 5.2}]
 reach n2 g.nbias3 [expr {[from n2 g.nbias3] + 1.9}]
 foreach {row net x y} [list \
     n1 vcm2   [from n1 g.vcm2]                $y_vcm \
-    n1 vcmc   212.3                           $y_vcm \
+    n1 vcmc   [expr {$x_cmfb + 3.67}]         $y_vcm \
     n1 nbias2 [from n1 g.nbias2]              $y_nbias \
     n1 nbiasc [from n1 g.nbiasc]              $y_nbias \
     n2 nbias1 [from n2 g.nbias1]              $y_nbias \
@@ -656,7 +659,7 @@ foreach {row net x y} [list \
     riser $x [at $row g.$net] $y
     via_stack $x $y m3 m4
 }
-wire m4 0.3 [from n1 g.vcm2] $y_vcm 212.3 $y_vcm
+wire m4 0.3 [from n1 g.vcm2] $y_vcm [expr {$x_cmfb + 3.67}] $y_vcm
 wire m4 0.3 [from n1 g.nbias2] $y_nbias [from n1 g.nbiasc] $y_nbias
 
 # =============================================================================
@@ -686,7 +689,7 @@ foreach {name layer x y} [list \
 }
 tag lp    m2 [from p lp]      [at p lp]
 tag ln    m2 [from p ln]      [at p ln]
-tag pcmfb m3 210.0            [expr {[at p pcmfb] + 2.0}]
+tag pcmfb m3 $x_pc            [expr {[at p pcmfb] + 2.0}]
 tag ncas  m2 [from n1 g.ncas] [at n1 g.ncas]
 
 # =============================================================================

@@ -18,18 +18,18 @@ C {devices/iopin.sym} -1520 -280 0 0 {name=p8 lab=VDD}
 C {devices/iopin.sym} -1520 -240 0 0 {name=p9 lab=VSS}
 
 T {common-mode amplifier} -980 -620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -400 0 1 {name=MAPA L=1 W=2 nf=2 mult=1 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -400 0 1 {name=MAPA L=2 W=4 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N -1020 -430 -1020 -470 {lab=VDD}
 C {devices/lab_pin.sym} -1020 -470 1 0 {name=l1 sig_type=std_logic lab=VDD}
 N -1020 -400 -1050 -400 {lab=VDD}
 C {devices/lab_pin.sym} -1050 -400 0 0 {name=l2 sig_type=std_logic lab=VDD}
-T {mirror} -1070 -445 0 1 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -400 0 0 {name=MAPB L=1 W=2 nf=2 mult=1 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {mirror, 4/2: its area sets L's CM offset} -1070 -445 0 1 0.2 0.2 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -400 0 0 {name=MAPB L=2 W=4 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N -680 -430 -680 -470 {lab=VDD}
 C {devices/lab_pin.sym} -680 -470 1 0 {name=l3 sig_type=std_logic lab=VDD}
 N -680 -400 -650 -400 {lab=VDD}
 C {devices/lab_pin.sym} -650 -400 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {mirror} -630 -445 0 0 0.2 0.2 {layer=4}
+T {mirror, 4/2 (as MAPA)} -630 -445 0 0 0.2 0.2 {layer=4}
 N -980 -400 -940 -400 {lab=ad}
 N -940 -400 -720 -400 {lab=ad}
 N -940 -400 -940 -330 {lab=ad}
