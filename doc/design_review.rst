@@ -180,9 +180,10 @@ in the design. The table keeps each finding with what covers it now.
      - gmT's exponent in I_B2 falls as the code rises, so the trim span and
        step rows leave no room for the ratio.
      - major
-     - Waits until the whole specification is built.
-     - rows trim_span_down and trim_step, pending with three recorded
-       attempts, and runs/trim_samples.txt.
+     - Waited until the whole specification was built, then taken up again
+       as R19 (section 3).
+     - rows trim_span_up, trim_span_down and trim_step, met since the
+       redesign of section 3, and runs/trim_samples.txt.
    * - R18
      - gmT moves 2.2 % over the supply range and about -2300 ppm/C.
      - minor
@@ -192,7 +193,106 @@ in the design. The table keeps each finding with what covers it now.
        extracted core at tt and 50 uA, gmT moves from 0.4704 to 0.4823 mS
        over the supply and drifts -2253 ppm/C.
 
-3 Checked and found sound
+3 Findings on the drawn build
+=============================
+
+The drawn build was read again with the extracted core, a device bench and a
+trial of OTA2's length on a copy of the netlist, and the revised plan was read
+by a reviewer with no part in it. R22, R23 and R28 belong to the drawn macro
+(the bias and trim cells and the top cell drawn, with a LEF abstract and a
+datasheet writer that reads sign-off's report), which is later work: they
+are not covered yet, and are listed here so that they are not lost.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - With OTA2's 3.2/1 pair gmT falls as I_B2 to the power 0.47 at code 0
+       and 0.43 at code 31, so no trim array meets trim_span_up,
+       trim_span_down and trim_step together.
+     - major
+     - OTA2's pair is 6.2/2.5, the shortest length whose exponent is flat
+       enough (doc/failures.rst, section 2, attempts 4 to 6), with a trim
+       unit of 8/16 and a base leg of 34 units.
+     - the four trim rows at every corner and 20 samples on the extracted
+       core; make trim prints beta at codes 0 to 7 and 24 to 31
+       (trim_table.test); make device (runs/ota2_device.txt);
+       runs/trim_samples.txt.
+   * - R20
+     - A longer OTA2 adds gate capacitance on L, and extraction had already
+       halved the bandwidth.
+     - major
+     - The L net is drawn short, OTA2's pair beside OTA1's cascodes and
+       OTA3's units; the feed-forward capacitors on L are removed
+       (doc/failures.rst, section 1.16).
+     - the bandwidth row; make sim prints C_L per side from a current
+       injected into L (benches/lnode.sp; sim.test); runs/crossings.txt.
+   * - R21
+     - make sim printed schematic figures by default, and make trim three
+       untitled lines.
+     - minor
+     - make sim, make trim and make trim-samples default to the extracted
+       core, and make trim prints a titled table.
+     - sim.test, trim_table.test and trim_samples.test (defaults, views and
+       title lines).
+   * - R22
+     - The datasheet writer is the largest file, with its own TOML and
+       README readers.
+     - minor
+     - A writer that reads sign-off's report.json and a prose template.
+     - not covered yet: later work on the drawn macro.
+   * - R23
+     - The bias and trim cells are not drawn, so gigota cannot be placed as
+       a hard macro.
+     - major
+     - Draw both cells and the top cell, with pins on metal and a LEF
+       abstract.
+     - not covered yet: later work on the drawn macro.
+   * - R24
+     - One trim array must serve every corner and sample at once, which the
+       per-corner budget did not check.
+     - major
+     - The base leg and untrimmed code are chosen by one search over the
+       three corners and 20 samples, with a whole-unit base.
+     - make trim-array (tcl/trim_array.tcl, trim_array.test;
+       runs/trim_array.txt), the trim rows, and make trim-unit for the LSB
+       unit's sigma (runs/trim_unit.txt).
+   * - R25
+     - The capacitance budget of L summed to more than its total.
+     - major
+     - C_L is budgeted at 249 fF per side with every part counted.
+     - make sim prints C_L per side (245 fF at tt on the extracted core);
+       runs/crossings.txt, where the two ss crossings exceed the budget
+       (doc/failures.rst, section 1.17).
+   * - R26
+     - A part trimmed up loses the same share of its L pole, and the
+       bandwidth row runs only at the untrimmed code.
+     - major
+     - The ac bench takes the code, and an own row holds the -3 dB frequency
+       at code 0.
+     - own row bandwidth_code0 at every locked corner on the extracted
+       core; make sim prints the code-0 figure; runs/crossings.txt.
+   * - R27
+     - A long OTA2 cannot share OTA3's unit device without loading L.
+     - major
+     - OTA2 is its own common-centroid pair (layout group ota2_m2) beside
+       OTA3's unit array.
+     - rows thd and thd_mismatch at every corner and sample, THD at the
+       crossings (runs/crossings.txt); doc/failures.rst, section 1.18.
+   * - R28
+     - The top cell's LVS and the wires between the cells were not planned.
+     - major
+     - One hand-written gigota, with its estimate instances left out for
+       the top cell's LVS, and estimates taken from its extraction.
+     - not covered yet: later work on the drawn macro.
+
+4 Checked and found sound
 =========================
 
 The review also checked the gmT formula and its sign convention, the DC

@@ -5,7 +5,9 @@ Design failures
 Each failure met while building gigota is kept here with its cause and its
 fix. Figures are from schematic netlists at the typical corner unless another
 corner or the extracted core is named. Sections 1.7 to 1.12 come from the
-repairs that followed the review of the first build.
+repairs that followed the review of the first build, and sections 1.16 to
+1.20 and attempts 4 to 6 of section 2 from the redesign of OTA2 that
+followed the review of the drawn build.
 
 1 Circuit
 =========
@@ -211,15 +213,89 @@ circuit change follows. The model's cells are schematics while model_agreement
 compares with the extracted macro, so this spread takes most of the model's
 error at the slow and fast corners (1.8 % and 2.0 %).
 
+1.16 L loop at 48 degrees with the longer OTA2
+---------------------------------------------
+
+With OTA2's pair at 6.2/2.5 the L loop fell to 47.9 degrees at the fast
+corner and 10 uA on the schematic, with the 6 x 6 um Miller capacitors of
+section 1.13: the pair's larger gate capacitance lowers the loop's second
+pole. Capacitors of 8 x 8 um (128 fF) gave 70 degrees there and 10 x 10 um
+79 degrees; 8 um was kept, the largest that fits beside the L risers. The
+4 x 4 um feed-forward capacitors from L to LCMS were tried at 4, 2 and 0 um
+with the 8 um pair and gave 70.0, 70.1 and 70.2 degrees, so they did nothing
+for the loop and, being on L, loaded it for differential signals; they were
+removed. On the extracted core the loop keeps 67.0 degrees at the fast
+corner and 10 uA with the 4/2 mirror of section 1.20 (signoff run
+signoff/gigota.toml at commit 64ef202, runs/signoff).
+
+1.17 C_L over its budget at the slow crossings
+----------------------------------------------
+
+make sim on the extracted core (commit a1cec14) gives C_L = 245 fF per side
+at tt, under the 249 fF of the budget, but 252 and 257 fF at the two
+crossings with the ss process (runs/crossings.txt), where the gate
+capacitance of OTA2's and OTA3's devices is larger. The bandwidth rows hold
+there (code 0 at least 111.4 MHz at the crossings), so the budget, which is
+set at the locked corners, is missed only at the crossings, and no change was
+made.
+
+1.18 THD rose by 5 dB with the longer OTA2
+------------------------------------------
+
+The worst THD rose from -50.3 dB to -45.4 dB at the slow corner when OTA2
+became a 6.2/2.5 pair beside OTA3's 1.6/1 units. The even-order terms of OTA1
+and OTA3 cancel only as far as OTA2's and OTA3's device laws match, and a 2.5
+um device loses less to mobility degradation and velocity saturation than a 1
+um device at the same current, while OTA2 also runs at 1.24 times OTA3's
+current density per W/L (section 2). The cause was not separated by a run at
+equal density. The row keeps about 5 dB of margin and thd_mismatch about 7
+dB, so the pair was kept.
+
+1.19 Peak V(IREF) during the supply ramp rose to 0.94 V
+-------------------------------------------------------
+
+The trim unit went from 6/6 to 8/16 for its matching (section 2), which
+halves its W/L, so the IREF diode now needs a larger VGS while the supply
+ramps, and the own row's peak V(IREF) rose from 0.898 V to 0.944 V at the
+slow corner and 10 uA, under its 1 V limit. No change was made.
+
+1.20 L's common-mode offset starved I_B2's sink at code 31
+---------------------------------------------------------
+
+The first 200-sample record on the extracted core (commit 2999f9f) missed
+trim_span_down's -15 % in 4 of 200 samples, worst -14.957 % at seed 187,
+although the row held at the three corners. In those samples beta over codes
+24 to 31 fell from about 0.474 to 0.463, and L's common mode sat 60 to 70 mV
+below VCM, so that TAIL2 fell to 0.23 V at code 31 and the trim legs'
+cascodes (6/1, their sources near 0.22 V) left saturation: a current probe in
+TAIL2 gave I_B2 at code 31 0.6 % low against code 12. L's offset came from
+the L CM amplifier's 2/1 PMOS mirror. Over seeds 0 to 20 on the schematic at
+tt, L sat 9.3 mV below VCM with no mismatch and spread by about 25 mV, and
+the mirror's threshold mismatch (35 mV at seed 1) reached L about twice over.
+The mirror is now 4/2, the same W/L on four times the area: over the same
+seeds L sits 4.0 mV below VCM with no mismatch and at worst 35 mV below, and
+over seeds 1 to 40 on the schematic with make trim the low span lies from
+-15.07 % to -15.18 % (mean -15.14 %, sigma 0.021 points). The L loop keeps
+68.3 degrees at the fast corner and 10 uA on the schematic (signoff sim cm)
+and 67.0 degrees on the extracted core. A 6/3 mirror gave a sigma of 0.017
+points but 64.3 degrees; an 8/1 mirror (larger area at a higher W/L) moved L
+22 mV low and spread the span by 0.037 points; a trim cascode bias 45 mV
+lower (R1 of 12.5 um) narrowed the span's sigma to 0.016 points, but the
+mirror units keep only 40 mV above vdsat at ff and 85 C with the built R1 of
+17 um, so they would leave saturation there. Neither was kept. The drawn
+mirror cells grew by 1 um each, which widened the core by 6 um.
+
 2 Trim range and step
 =====================
 
-gmT falls as I_B2 to a power beta, which the plan took as 0.5. On the whole
-macro beta is 0.46 at the low codes and 0.44 at the high codes, because of
-the conductance on L and the inversion level of OTA2. Both span rows (at
-least 15 % each way) and the step row (under 1.5 %) then leave almost no room
-for the ratio r = I_LSB / I_base. The attempts are recorded below, each a
-whole-macro trim bench run at the three corners.
+gmT falls as I_B2 to a power beta, which the plan took as 0.5. With OTA2's
+first pair of 3.2/1 devices, beta on the whole macro was 0.46 at the low codes
+and 0.44 at the high codes, because of the conductance on L and the
+inversion level of OTA2. Both span rows (at least 15 % each way) and the step
+row (under 1.5 %) then left almost no room for the ratio r = I_LSB / I_base.
+The attempts are recorded below. Attempts 1 to 3 and 6 are whole-macro trim
+bench runs at the three locked corners; attempt 4 is a device bench and
+attempt 5 a search over the whole macro's curves.
 
 .. list-table::
    :header-rows: 1
@@ -244,18 +320,145 @@ whole-macro trim bench run at the three corners.
      - 17.6 %
      - -15.6 %
      - 1.62 %, and the linearity row rose to 6.1 % at the slow corner
+   * - 4
+     - device bench of OTA2's diode at lengths of 1 to 3 um
+       (runs/ota2_device.txt)
+     - -
+     - -
+     - -
+   * - 5
+     - search of the base leg and untrimmed code over the whole macro at
+       eleven OTA2 pair sizes
+     - -
+     - -
+     - -
+   * - 6
+     - OTA2 pair 6.2/2.5, trim unit 8/16, base leg of 34 units, untrimmed
+       code 12 (built)
+     - 15.53 % (fast)
+     - -15.09 % (fast)
+     - 1.403 % at the corners (slow), 1.399 % in 20 samples
 
-Attempt 3 was undone and attempt 2 is built. With beta_lo at the low codes
-and beta_hi at the high codes, the three rows hold only while
+Attempt 3 was undone, and attempt 2 was built until attempt 6. With beta_lo
+at the low codes and beta_hi at the high codes, the three rows hold only while
 beta_hi >= 0.1625 / ln((1 + 31 r) / (1 + 12 r)) and
 beta_lo <= 0.0149 / ln(1 + r), so the ratio beta_lo / beta_hi must stay under
 1.08 at r = 0.028 and under 1.05 at r = 0.030. A scan of the OTA2 width at
-the typical corner (3.2, 4.8, 6.4 and 9.6 um) gave ratios of 1.045 to 1.09
-with beta rising from 0.44 to 0.59, and no width met all three rows with the
-margin that mismatch needs. Doubling the L sense resistors raised beta by
-about 1.5 % and moved both rows to within 0.03 % of their limits, and was not
-kept. The rows trim_span_down and
-trim_step stay in signoff/pending with their best figures.
+the typical corner (3.2, 4.8, 6.4 and 9.6 um at L = 1 um) gave ratios of
+1.045 to 1.09 with beta rising from 0.44 to 0.59, and no width met all three
+rows with the margin that mismatch needs. Doubling the L sense resistors
+raised beta by about 1.5 % and moved both rows to within 0.03 % of their
+limits, and was not kept.
+
+Attempt 4 ran one nfet_01v8_lvt diode (`make device`, benches/ota2_device.sp,
+at 27 C and each locked corner's supply, 26 to 52 uA, the range of each side
+of OTA2 over the trim). At OTA2's first density (W/L = 3.2) the exponent
+falls from beta_lo to beta_hi as below; a lower density (W/L = 4.8 and 4.27)
+raises beta but not its flatness.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - beta_lo to beta_hi, tt
+     - ratio, tt / ss / ff
+     - Gate capacitance at 36 uA, tt
+   * - 3.2/1
+     - 0.482 to 0.437
+     - 1.103 / 1.102 / 1.105
+     - 12.1 fF
+   * - 4.8/1.5
+     - 0.491 to 0.448
+     - 1.097 / 1.096 / 1.098
+     - 26.5 fF
+   * - 6.4/2
+     - 0.496 to 0.455
+     - 1.091 / 1.091 / 1.091
+     - 46.4 fF
+   * - 8/2.5
+     - 0.517 to 0.493
+     - 1.049 / 1.048 / 1.049
+     - 73.2 fF
+   * - 9.6/3
+     - 0.516 to 0.492
+     - 1.049 / 1.050 / 1.049
+     - 106.0 fF
+   * - 12.8/3
+     - 0.533 to 0.498
+     - 1.070 / 1.071 / 1.070
+     - 141.2 fF
+
+The exponent flattens in one step between 2 and 2.5 um and then changes
+little to 3 um, while the gate capacitance grows about as L squared, so the
+shortest length past that step was sought. Attempt 5 ran the trim curve of
+the whole macro (gmT at code 0 against an added current into OTA2's tail) on
+the schematic at tt, ss and ff at 27 C and on 20 mismatch samples at tt, for
+each pair in copies of the netlist, and searched the base leg (whole units)
+and the untrimmed code for the largest joint margin, the least of the three
+rows' margins over every curve. The search was a scratch script kept outside
+the project; `make trim-array` (tcl/trim_array.tcl) now runs the same search
+on the built design (runs/trim_array.txt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - OTA2 pair
+     - Joint margin
+     - Best base leg, untrimmed code
+     - gmT at tt on that code
+   * - 3.2/1
+     - -0.13 points
+     - 31 units, 11
+     -
+   * - 6.0/2.5
+     - +0.080 points
+     -
+     -
+   * - 6.2/2.5
+     - +0.098 points
+     - 34 units, 12
+     - 0.5011 mS
+   * - 6.5/2.5
+     - +0.092 points
+     -
+     - 0.4896 mS
+   * - 7.4/3
+     - +0.060 points
+     -
+     -
+   * - 7.8/3
+     - +0.095 points
+     - 34 units
+     - 0.4983 mS
+   * - 9.1/3.5
+     - +0.054 points
+     -
+     -
+   * - 9.6/3
+     - +0.061 points
+     - 34 units
+     - 0.4505 mS
+   * - 10.4/4
+     - +0.055 points
+     -
+     -
+
+The 9.6/3 pair, which the plan had pointed to, keeps a margin, but on its
+best array gmT sits 10 % under 0.5 mS at tt, far outside one step; centring
+it would need another unit current and a new search. 6.2/2.5 is the shortest
+length that leaves the 0.03 points with gmT centred on 0.5 mS at tt, and was
+built (attempt 6). Its density, 38.3 uA per side over W/L = 2.48 at the
+untrimmed code, is 1.24 times OTA3's at the THD point (100 uA per side over
+W/L = 8), not equal to it: the equal density (about 7.7/2.5) was not in the
+search, and the THD rows keep their margin at the higher density
+(section 1.18). The LSB unit is 8/16, whose sigma(I) / I is 0.379 % over
+40 seeds at tt on the schematic (`make trim-unit`, runs/trim_unit.txt).
+
+On the extracted core the built array meets every trim row at every corner
+and sample (signoff run signoff/gigota.toml at commit 64ef202, runs/signoff),
+with the least joint margin of 0.0959 points (make trim-array,
+runs/trim_array.txt), and the 200-sample record (runs/trim_samples.txt) gives
+no miss in 200 samples, with a joint margin of 0.094 points.
 
 3 Benches
 =========

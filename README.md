@@ -58,11 +58,11 @@ schematic. The table lists the cells and their ports in subcircuit order.
 | Cell | Contents | Ports |
 |---|---|---|
 | gigota_ota1 | input pair (nfet_01v8_lvt 5.2/1), drain cascodes with their bias diode, cascoded tail of 1.375 I_BE, PMOS loads | INP INN LP LN TAILG TAILC PLOAD NBIAS NCAS VDD VSS |
-| gigota_ota2 | diode-connected pair (2 units), PMOS loads, 200 kOhm sense, CM amplifier of L compensated to the sense node | LP LN TAIL VCM LCMS LCMG NBIAS VDD VSS |
-| gigota_ota3 | pair of 5 units, drain cascodes on OTA1's NCAS, cascoded tail of 2 I_BE, 168/4 PMOS loads | LP LN OUTP OUTN TAILG TAILC NCAS PCMFB NBIAS VDD VSS |
+| gigota_ota2 | diode-connected pair (nfet_01v8_lvt 6.2/2.5 in two fingers a side), PMOS loads, 200 kOhm sense, CM amplifier of L (0.5/8 pair, 4/2 PMOS mirror) with 8 x 8 um Miller capacitors to the sense node | LP LN TAIL VCM LCMS LCMG NBIAS VDD VSS |
+| gigota_ota3 | pair of 5 units of 1.6/1 a side, drain cascodes on OTA1's NCAS, cascoded tail of 2 I_BE, 168/4 PMOS loads | LP LN OUTP OUTN TAILG TAILC NCAS PCMFB NBIAS VDD VSS |
 | gigota_cmfb | 2 MOhm sense, five-transistor error amplifier with Miller capacitors to the outputs | OUTP OUTN VCM CMS CMG PCMFB NBIAS VDD VSS |
 | gigota_bias | IBE input with self-biased cascode mirror, PMOS load bias, amplifier bias from NREF | IBE NREF TAILG PLOAD NBIAS VDD VSS |
-| gigota_trim | IREF input (exports NREF), base leg of 31 units and binary legs of 1 to 16 units with switches | IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TAIL NREF VDD VSS |
+| gigota_trim | IREF input of 6 units (exports NREF), base leg of 34 units and binary legs of 1 to 16 units with switches, each unit a cascoded 8/16 mirror device of 1.667 uA | IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TAIL NREF VDD VSS |
 | gigota_core | ota1, ota2, ota3 and cmfb, drawn | INP INN OUTP OUTN VCM TAILG TAILC PLOAD NBIAS TAIL2 LCMS LCMG CMS CMG VDD VSS |
 | gigota_open | core, bias and trim with both CM loops open at the core's seam pins, and estimated wire loads on the bias lines | the pins of section 2 before VDD, then LCMS LCMG CMS CMG VDD VSS |
 | gigota | gigota_open with LCMS joined to LCMG and CMS to CMG | the pins of section 2 |
@@ -74,26 +74,35 @@ gate on separate core pins, which gigota joins, so the cm bench opens each
 loop on the signed-off netlist and measures its gain by Tian's method at the
 loop's own operating point. Only spice/gigota_core.spice defines gigota_core.
 
-Three choices differ from the first plan, each for a reason that the runs
+Four choices differ from the first plan, each for a reason that the runs
 showed. OTA1's tail is 1.375 I_BE, because its pair needs an overdrive near
 0.3 V for a current exponent near 0.5 and still has to give Gm1 = 0.4 mS at
 100 uA. Fixed currents of 2.2 uA and 3.7 uA from the amplifier bias are added
-to OTA1's and OTA3's tails to straighten gmT at low I_BE. The trim base leg
-has 31 units, so I_B2 is 71.7 uA at the untrimmed code 12, because gmT falls
-as I_B2 to the power 0.44 to 0.46 on the whole macro rather than 0.5
-(doc/failures.rst, section 2). The tail cascodes are eight times the tail's
-W/L, so the mirror stays saturated at I_BE = 10 uA (section 1.11).
+to OTA1's and OTA3's tails to straighten gmT at low I_BE. OTA2's pair is
+6.2/2.5 and its own common-centroid group, not two of OTA3's units, because a
+1 um device makes gmT fall as I_B2 to a power that slides from 0.47 to 0.43
+over the trim, and no trim array then meets both span rows and the step row;
+the base leg has 34 units, so I_B2 is 46 x 1.667 = 76.7 uA at the untrimmed
+code 12 (doc/failures.rst, section 2). OTA2 then runs at 1.24 times OTA3's
+current density per W/L at the THD point rather than at the same density, and
+the THD rows keep their margin (section 1.18). The tail cascodes are eight
+times the tail's W/L, so the mirror stays saturated at I_BE = 10 uA (section
+1.11).
 
-The drawn core is 231.5 x 102.0 um (23,619 um2 as sign-off measures it). A
-row of PMOS loads in one n-well lies on top, then the NMOS row with the
-CM amplifiers, OTA1's cascodes, the array of OTA2 and OTA3 units and OTA3's
-cascodes, then the input pair and the tails, and the resistors and Miller
-capacitors along the bottom. Every matched pair is common-centroid (dummy A
-B B A dummy) except OTA2's CM amplifier pair, whose 0.5 um devices are too
-narrow to split, so it is drawn dummy A B dummy. OTA2's and OTA3's 14 units
-lie in one row of 17 equal cells (D a b A B a b b D a b a B A a b D), with
-the centroid of every device on the middle dummy. The picture below is
-written by `make picture` (layout/picture.py).
+The drawn core is 237.5 x 102.0 um (24,231 um2 as sign-off measures it). A
+row of PMOS loads in one n-well lies on top (OTA2's mirrors and loads, then
+OTA1's, OTA3's and the CMFB's), then the upper NMOS row with OTA2's CM
+amplifier, OTA1's cascodes, OTA2's diode pair, OTA3's units, OTA3's cascodes
+and the CMFB amplifier, then the input pair and the tails, and the resistors
+and Miller capacitors along the bottom, with OTA2's 8 x 8 um capacitors at
+the left above them. OTA1's cascode drains, OTA2's pair and OTA3's gates
+stand side by side so that the L net is short. Every matched pair is
+common-centroid (dummy A B B A dummy) except OTA2's CM amplifier pair, whose
+0.5 um devices are too narrow to split, so it is drawn dummy A B dummy.
+OTA3's 10 units lie in one row of 13 equal cells (D a b b a b D a a b a b D),
+the units at offsets -5, -2, 1, 2, 4 and -4, -3, -1, 3, 5 about the middle
+dummy, so that both sides' centroids fall on it. The picture below is written
+by `make picture` (layout/picture.py).
 
 ![drawn core](doc/gigota_core.png)
 
@@ -104,82 +113,90 @@ specification and of the own rows over the three locked corners (tt 1.8 V
 27 C, slow ss 1.62 V -40 C with resistors and capacitors high, fast ff
 1.98 V 85 C with them low) and over the fixed-seed mismatch samples where the
 row asks for them. Every figure comes from `signoff run signoff/gigota.toml`
-in .ci/run on a clean clone on 2026-12-25 at commit dcbc085, kept by `make
-signoff-record` in runs/signoff/gigota_values.csv. Sign-off simulates the
-core as extracted from its layout by Magic, with the bias and trim cells from
-their schematics, and labels such a mixed netlist "schematic" in its table
-because two cells are not drawn. The model row compares the model, fitted at
-each corner, with the whole macro on the extracted core.
+on 2026-12-25 at commit 64ef202, kept by `make signoff-record` in
+runs/signoff/gigota_values.csv. Sign-off simulates the core as extracted from
+its layout by Magic, with the bias and trim cells from their schematics, and
+labels such a mixed netlist "schematic" in its table because two cells are
+not drawn. The model row compares the model, fitted at each corner, with the
+whole macro on the extracted core.
 
 | Figure | Limit | Worst value | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| gmT at 50 uA, code 12, tt | 0.425 to 0.575 mS | 0.480 mS | tt | extracted core | met |
-| gmT at 50 uA, code 12, 27 C | 0.425 to 0.575 mS | 0.463 mS | slow | extracted core | met |
-| gmT after trim | +/-2 % | 0.35 % | slow | extracted core | met |
-| gmT after trim, 20 samples | +/-2 % | -0.55 % | tt, sample 19 | extracted core | met |
-| untrimmed gmT, 20 samples | +/-15 % | -5.68 % | tt, sample 3 | extracted core | met |
-| trim span up | at least 15 % | 16.11 % | tt | extracted core | met |
-| trim span down | at most -15 % | -14.74 % | fast | extracted core | **missed, pending** |
-| largest trim step, 20 samples | at most 1.499 % | 1.514 % | tt, sample 14 | extracted core | **missed, pending** |
-| largest trim step, corners | at most 1.499 % | 1.487 % | fast | extracted core | met |
-| linearity, 25 to 100 uA | at most 5 % | 3.44 % | slow | extracted core | met |
-| linearity, 10 to 100 uA (stretch) | at most 5 % | 13.9 % | slow | extracted core | missed, gates nothing |
-| -3 dB frequency at 100 uA | at least 100 MHz | 150 MHz | fast | extracted core | met |
-| -3 dB frequency at 100 uA (stretch) | at least 250 MHz | 150 MHz | fast | extracted core | missed, gates nothing |
-| THD, 200 mVpp, 1 MHz, 100 uA | at most -40 dB | -50.3 dB | slow | extracted core | met |
-| THD, 10 samples | at most -40 dB | -49.5 dB | tt, sample 9 | extracted core | met |
+| gmT at 50 uA, code 12, tt | 0.425 to 0.575 mS | 0.500 mS | tt | extracted core | met |
+| gmT at 50 uA, code 12, 27 C | 0.425 to 0.575 mS | 0.476 mS | slow | extracted core | met |
+| gmT after trim | +/-2 % | -0.43 % | slow | extracted core | met |
+| gmT after trim, 20 samples | +/-2 % | 0.45 % | tt, sample 12 | extracted core | met |
+| untrimmed gmT, 20 samples | +/-15 % | 2.05 % | tt, sample 14 | extracted core | met |
+| trim span up | at least 15 % | 15.53 % | fast | extracted core | met |
+| trim span down | at most -15 % | -15.09 % | fast | extracted core | met |
+| largest trim step, 20 samples | at most 1.499 % | 1.399 % | tt, sample 12 | extracted core | met |
+| largest trim step, corners | at most 1.499 % | 1.403 % | slow | extracted core | met |
+| linearity, 25 to 100 uA | at most 5 % | 3.46 % | slow | extracted core | met |
+| linearity, 10 to 100 uA (stretch) | at most 5 % | 14.0 % | slow | extracted core | missed, gates nothing |
+| -3 dB frequency at 100 uA | at least 100 MHz | 136 MHz | fast | extracted core | met |
+| -3 dB frequency at 100 uA (stretch) | at least 250 MHz | 136 MHz | fast | extracted core | missed, gates nothing |
+| -3 dB frequency at 100 uA, code 0 (own) | at least 100 MHz | 119 MHz | fast | extracted core | met |
+| THD, 200 mVpp, 1 MHz, 100 uA | at most -40 dB | -45.4 dB | slow | extracted core | met |
+| THD, 10 samples | at most -40 dB | -47.7 dB | tt, sample 5 | extracted core | met |
 | output CM error, 10 and 100 uA | +/-30 mV | -3.8 mV | fast, 100 uA | extracted core | met |
-| output CM error, 20 samples | +/-30 mV | -6.4 mV | tt, 100 uA, sample 12 | extracted core | met |
-| CMFB phase margin | at least 55 deg | 63.4 deg | fast, 10 uA | extracted core | met |
-| L CM loop phase margin | at least 55 deg | 58.6 deg | fast, 10 uA | extracted core | met |
+| output CM error, 20 samples | +/-30 mV | -12.2 mV | tt, 100 uA, sample 16 | extracted core | met |
+| CMFB phase margin | at least 55 deg | 63.5 deg | fast, 10 uA | extracted core | met |
+| L CM loop phase margin | at least 55 deg | 67.0 deg | fast, 10 uA | extracted core | met |
 | output CM error after a supply ramp | +/-30 mV | -3.8 mV | fast, 100 uA | extracted core | met |
-| supply current at 100 uA, code 16 | at most 800 uA | 656 uA | tt | extracted core | met |
-| model against transistors | at most 3 % | 1.97 % | fast, 25 uA | model and extracted core | met |
-| peak output over 2 I_BE at the THD point (own) | at most 0.6 | 0.532 | slow | extracted core | met |
-| A0 = gmT R_out at 10 uA (own) | at least 34 dB | 36.1 dB | slow | extracted core | met |
-| A0 = gmT R_out at 100 uA (own) | at least 40 dB | 42.0 dB | slow | extracted core | met |
+| supply current at 100 uA, code 16 | at most 800 uA | 660 uA | tt | extracted core | met |
+| model against transistors | at most 3 % | 1.95 % | fast, 25 uA | model and extracted core | met |
+| peak output over 2 I_BE at the THD point (own) | at most 0.6 | 0.539 | slow | extracted core | met |
+| A0 = gmT R_out at 10 uA (own) | at least 34 dB | 36.3 dB | slow | extracted core | met |
+| A0 = gmT R_out at 100 uA (own) | at least 40 dB | 42.2 dB | slow | extracted core | met |
 | peak V(IBE) during the supply ramp (own) | at most 1 V | 0.891 V | slow, 100 uA | extracted core | met |
-| peak V(IREF) during the supply ramp (own) | at most 1 V | 0.898 V | slow, 10 uA | extracted core | met |
+| peak V(IREF) during the supply ramp (own) | at most 1 V | 0.944 V | slow, 10 uA | extracted core | met |
 | gmT of the core alone (gigota_core.toml) | 0.425 to 0.575 mS | met at all three corners | | extracted core | met |
 
-`signoff run signoff/gigota_core.toml` on the same commit gave SIGNOFF PASS
-(runs/signoff/gigota_core_verdict.txt):
-zero errors in Magic's rules and in the kit's KLayout deck, an LVS match, and
-the core's own gmT row.
+Both configurations gave SIGNOFF PASS. `signoff run signoff/gigota_core.toml`
+on the same commit (runs/signoff/gigota_core_verdict.txt) found zero errors
+in Magic's rules and in the kit's KLayout deck, an LVS match, and the core's
+own gmT row met. The list signoff/pending holds two cases that no row judges
+(the device headroom on the extracted core, and A0 at the hot, low-supply
+crossings), and no row.
 
 On the schematic, `signoff sim signoff/gigota.toml cm --corner C --schematic
---samples 0` at the three locked corners at commit dcbc085 gave at least
-63.5 degrees for the CMFB loop and 61.1 degrees for the L loop (both at the
+--samples 0` at the three locked corners at commit a1cec14 gave at least
+63.5 degrees for the CMFB loop and 68.3 degrees for the L loop (both at the
 fast corner and 10 uA). The extraction takes 0.1 degrees from the first and
-2.4 degrees from the second.
+1.2 degrees from the second.
 
-The figures below were printed by `make sim CORNER=tt TEMP=27 VDD=1.8
-VIEW=extracted` on 2026-12-25 on the sources of commit dcbc085, on the
-extracted core from make pex.
+The figures below were printed by `make sim CORNER=tt TEMP=27 VDD=1.8` on
+2026-12-25 at commit a1cec14, on the extracted core from make pex.
 R_out and C_out are per side with no DC load. C_out includes the CMFB's
 Miller and sense capacitors, which count in full for differential signals,
 so a filter's own capacitor adds to it.
 
 | Figure | 10 uA | 100 uA |
 |---|---|---|
-| A0 = gmT R_out | 37.0 dB | 46.4 dB |
-| R_out per side | 884 kOhm | 227 kOhm |
+| A0 = gmT R_out | 37.3 dB | 46.8 dB |
+| R_out per side | 881 kOhm | 227 kOhm |
 | C_out per side | | 1.55 pF |
 | CMFB phase margin | 67.0 deg | 72.7 deg |
-| L loop phase margin | 64.6 deg | 66.7 deg |
-| output CM error | -0.2 mV | -3.1 mV |
+| L loop phase margin | 72.2 deg | 72.6 deg |
+| output CM error | -0.3 mV | -3.1 mV |
 
-The same run printed gmT 0.480 mS at 50 uA, a -3 dB frequency of 159 MHz at
-100 uA, THD -55.5 dB, input noise 30.4 nV/rtHz at 1 MHz (from .noise, with
-the two 500 ohm source resistors) and a supply current of 656 uA.
+The same run printed gmT 0.500 mS at 50 uA, a -3 dB frequency of 150 MHz at
+100 uA (130 MHz at code 0), THD -49.3 dB, C_L = 245 fF and gm2 + G_L =
+232 uS per side of node L (from a current injected into L), input noise
+29.5 nV/rtHz at 1 MHz (from .noise, with the two 500 ohm source resistors)
+and a supply current of 660 uA.
 
 Outside CI, the four crossings of process, temperature, supply and passives
 were run with `make sim` on the extracted core and the schematic and with
-`make trim` (runs/crossings.txt). Every figure holds except A0 at 100 uA at
-85 C and 1.62 V (31.3 and 33.8 dB), which is listed in signoff/pending. The
-trim procedure was run on 200 mismatch samples at tt on the schematic with
-`make trim-samples` (runs/trim_samples.txt): the largest step misses
-1.499 % in 13 samples, and the low span misses -15 % in all of them.
+`make trim` at commit 64ef202 (runs/crossings.txt). Every figure holds
+except A0 at 100 uA at 85 C and 1.62 V (31.7 and 34.1 dB), which is listed
+in signoff/pending. The trim procedure was run on 200 mismatch samples at
+tt on the extracted core with `make trim-samples` (runs/trim_samples.txt):
+no sample misses a trim row, the least joint margin of the three trim rows
+is 0.094 points, and the untrimmed gmT has a sigma of 0.95 %. `make
+trim-array` (runs/trim_array.txt) leaves the built array 0.096 points over
+the three corners and 20 samples, and `make trim-unit` gives the LSB unit a
+sigma(I) / I of 0.379 % on the schematic (runs/trim_unit.txt).
 
 The datasheet, doc/datasheet.rst, is written by `make datasheet`
 (tcl/datasheet.tcl) from the records in runs/ only: the sign-off table
@@ -189,7 +206,7 @@ the long sweep (runs/sweep-ibe.csv) and the curves of `make characterise`
 netlist. Its two main curves are below: gmT against I_BE from 10 to 100 uA
 at the untrimmed code at the three locked corners, on the extracted core and
 on the model, and gmT against the trim code at the three locked corners on
-the extracted core. In the long sweep (runs/sweep-ibe.csv, commit dcbc085)
+the extracted core. In the long sweep (runs/sweep-ibe.csv, commit 9729cc1)
 every point from 24 uA up lies within 5 % of the line fitted from 25 to
 100 uA at every corner; below that, 6 points at tt, 7 at slow and 4 at fast
 lie outside it, as the stretch row linearity_wide records.
@@ -203,15 +220,17 @@ lie outside it, as the stretch row linearity_wide records.
 | Command | Does |
 |---|---|
 | `make netlist` | netlists the six leaf schematics with xschem into build/netlist, and writes the core's netlist with its leaves |
-| `make sim CORNER=tt TEMP=27 VDD=1.8` | runs the whole macro and prints gmT, -3 dB frequency, THD, CM errors and both loops' phase margins at 10 and 100 uA, A0, R_out and C_out, noise and current; RES and CAP (typical, high, low) set the passives, and VIEW=extracted uses the extracted core, while the default schematic view also prints the device headroom |
-| `make trim CORNER=tt SEED=7` | runs the production trim on that sample and prints the code, the untrimmed and the residual error; takes RES and CAP too; VIEW=extracted uses the extracted core, and VIEW=model runs the same search on the model fitted at that corner |
-| `make trim-samples SAMPLES=200` | runs the trim on seeds 1 to SAMPLES and writes runs/trim_samples_CORNER.csv (outside CI) |
+| `make sim CORNER=tt TEMP=27 VDD=1.8` | runs the whole macro on the extracted core and prints, under a title naming corner, temperature, supply, passives and view, gmT, the -3 dB frequency at the untrimmed code and at code 0, THD, CM errors and both loops' phase margins at 10 and 100 uA, A0, R_out and C_out, C_L and gm2 + G_L per side of node L (from a current injected into L), noise and current; RES and CAP (typical, high, low) set the passives, and VIEW=schematic uses the schematic core and also prints the device headroom |
+| `make trim CORNER=tt SEED=7` | runs the production trim on that sample on the extracted core and prints a titled table: the code, the untrimmed and the residual error, both spans, the largest step and beta over codes 0 to 7 and 24 to 31; takes RES and CAP too; VIEW=schematic uses the schematic core, and VIEW=model runs the same search on the model fitted at that corner |
+| `make trim-samples SAMPLES=200` | runs the trim on seeds 1 to SAMPLES on the extracted core (VIEW=schematic as an option) and writes runs/trim_samples_CORNER.csv (outside CI) |
+| `make trim-array` | runs gmT against I_B2 at code 0 at tt, ss and ff and on 20 samples on the extracted core, and searches the base leg and untrimmed code for the largest joint margin of the three trim rows (outside CI, runs/trim_array.txt) |
+| `make trim-unit` | the LSB unit's current I_B2(code 1) - I_B2(code 0) on 40 seeds at tt on the schematic, with its sigma (outside CI, runs/trim_unit.txt) |
 | `make layout` | draws the core with layout/gigota_core.tcl into build/layout/gigota_core.gds |
 | `make drc` | Magic's full rules and the kit's KLayout deck on one thread; prints both counts and fails on any error |
 | `make lvs` | extracts the core with Magic and matches it with Netgen and the kit's setup against build/netlist/gigota_core.spice; prints the verdict |
 | `make pex` | capacitance-only flat extraction into build/pex/gigota_core.spice; prints the count and sum of the capacitors |
 | `make picture` | redraws doc/gigota_core.png from the layout (KLayout) |
-| `make device` | runs the device gm bench at the three corners |
+| `make device` | runs the device gm bench and OTA2's diode bench (beta and gate capacitance at eight sizes) at the three corners (runs/ota2_device.txt) |
 | `make test` | netlists, draws and checks the core, runs the tcltest suite and `signoff run` on both configurations, and prints signoff/pending |
 | `make model-check CORNER=tt` | fits the model at that corner, runs it and the whole macro (extracted core) at 25, 40, 50, 75 and 100 uA, and prints gmT on each, the error, and the trim code that each chooses |
 | `make model-record` | the same at the three locked corners, into runs/model-check.csv (outside CI) |
@@ -257,5 +276,5 @@ CI prints.
 | tcl/ | measurement code (raw reader, THD, line fit, trim search, trim samples), make sim, the header writer, the model fit, the long sweep, the characterisation and the datasheet writer |
 | tests/ | tcltest suite, test cases and the planted faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| runs/ | records of runs outside CI: crossings, the 200-sample trim, the model at the locked corners, the long sweep, the characterisation and the last sign-off table |
+| runs/ | records of runs outside CI: crossings, the 200-sample trim, the trim array search, the LSB unit, OTA2's device bench, the model at the locked corners, the long sweep, the characterisation and the last sign-off table |
 | doc/ | the datasheet and its plots (generated), design review, design failures and the core's picture |
