@@ -17,6 +17,8 @@ namespace eval gigota::ota2device {
     variable tolerance 0.003
 }
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl linefit.tcl]
+
 proc gigota::ota2device::fail {message} {
     puts stderr "ota2_device_post: $message"
     exit 1
@@ -126,27 +128,10 @@ proc gigota::ota2device::readSweep {path} {
     variable fitLow
     variable fitHigh
     variable centre
-    if {![file isfile $path]} {
-        error "no sweep file $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    lassign [gigota::linefit::read_columns $path] currents voltages
     set xs {}
     set ys {}
-    set number 0
-    foreach line [split $text "\n"] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {![llength $fields]} {
-            continue
-        }
-        if {[llength $fields] != 2} {
-            error "$path line $number has [llength $fields] fields, not 2"
-        }
-        lassign $fields current vgs
-        number $current "current on $path line $number"
-        number $vgs "VGS on $path line $number"
+    foreach current $currents vgs $voltages {
         if {$current >= $fitLow * 0.9999 && $current <= $fitHigh * 1.0001} {
             lappend xs [expr {log($current / $centre)}]
             lappend ys $vgs

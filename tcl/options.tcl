@@ -19,3 +19,25 @@ proc gigota::options::parse {defaults arguments usage} {
     }
     return $defaults
 }
+
+# The command lines of make sim and make trim: NAMES positional arguments,
+# then --res, --cap and --view, the view one of VIEWS with the Makefile's
+# default of extracted. Returns a dict of NAMES, res, cap and view.
+proc gigota::options::bench {names arguments views usage} {
+    if {[llength $arguments] < [llength $names]} {
+        error $usage
+    }
+    set settings [dict create]
+    foreach name $names value [lrange $arguments 0 [llength $names]-1] {
+        dict set settings $name $value
+    }
+    set options [parse {--res "" --cap "" --view extracted} \
+        [lrange $arguments [llength $names] end] $usage]
+    set view [dict get $options --view]
+    if {$view ni $views} {
+        set known [join [lrange $views 0 end-1] ", "]
+        error "view must be $known or [lindex $views end], got '$view'"
+    }
+    return [dict merge $settings [dict create res [dict get $options --res] \
+        cap [dict get $options --cap] view $view]]
+}

@@ -19,18 +19,7 @@ source [file join $gigota::sim::root tcl options.tcl]
 # The view's default is the Makefile's VIEW default.
 proc gigota::sim::options {arguments} {
     variable usage
-    if {[llength $arguments] < 3} {
-        error $usage
-    }
-    lassign $arguments corner temp vdd
-    set options [gigota::options::parse {--res "" --cap "" --view extracted} \
-        [lrange $arguments 3 end] $usage]
-    if {[dict get $options --view] ni {schematic extracted}} {
-        error "view must be schematic or extracted, got '[dict get $options --view]'"
-    }
-    return [dict create corner $corner temp $temp vdd $vdd \
-        res [dict get $options --res] cap [dict get $options --cap] \
-        view [dict get $options --view]]
+    gigota::options::bench {corner temp vdd} $arguments {schematic extracted} $usage
 }
 
 # RES and CAP resolved to the corner's own where not given

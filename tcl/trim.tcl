@@ -33,18 +33,10 @@ source [file join $gigota::trimtable::root tcl options.tcl]
 # The view's default is the Makefile's VIEW default.
 proc gigota::trimtable::options {arguments} {
     variable usage
-    if {[llength $arguments] < 3} {
-        error $usage
-    }
-    lassign $arguments corner vdd seed
-    set options [gigota::options::parse {--res "" --cap "" --view extracted} \
-        [lrange $arguments 3 end] $usage]
-    if {[dict get $options --view] ni {schematic extracted model}} {
-        error "view must be schematic, extracted or model, got '[dict get $options --view]'"
-    }
-    return [dict create corner $corner temp 27 vdd $vdd seed $seed \
-        res [dict get $options --res] cap [dict get $options --cap] \
-        view [dict get $options --view]]
+    set settings [gigota::options::bench {corner vdd seed} $arguments \
+        {schematic extracted model} $usage]
+    # the trim is defined at 27 C
+    return [dict merge [dict create temp 27] $settings]
 }
 
 proc gigota::trimtable::title {settings} {
