@@ -1,6 +1,6 @@
 ==============================================================================
 Design failures
-==============================================================================
+===============
 
 Each failure met while building gigota is kept here with its cause and its
 fix. Figures are from schematic netlists at the typical corner unless another
@@ -86,7 +86,8 @@ amplifier devices for a smaller offset (1/8 or 1/16 pairs, 4/2 or 8/2
 mirrors) were tried and lowered the margin to 31 to 51 degrees, because
 their capacitance moves the sense and mirror poles down. The L common mode
 therefore keeps a spread of 28 mV (one sigma) over mismatch, which no row
-bounds.
+bounds. Section 1.20 later halved it with a 4/2 mirror, once the Miller
+capacitors had moved to the sense node.
 
 1.6 Output common-mode error at 10 uA
 -------------------------------------
@@ -214,7 +215,7 @@ compares with the extracted macro, so this spread takes most of the model's
 error at the slow and fast corners (1.8 % and 2.0 %).
 
 1.16 L loop at 48 degrees with the longer OTA2
----------------------------------------------
+----------------------------------------------
 
 With OTA2's pair at 6.2/2.5 the L loop fell to 47.9 degrees at the fast
 corner and 10 uA on the schematic, with the 6 x 6 um Miller capacitors of
@@ -260,7 +261,7 @@ ramps, and the own row's peak V(IREF) rose from 0.898 V to 0.944 V at the
 slow corner and 10 uA, under its 1 V limit. No change was made.
 
 1.20 L's common-mode offset starved I_B2's sink at code 31
----------------------------------------------------------
+----------------------------------------------------------
 
 The first 200-sample record on the extracted core (commit 2999f9f) missed
 trim_span_down's -15 % in 4 of 200 samples, worst -14.957 % at seed 187,
@@ -277,7 +278,9 @@ seeds L sits 4.0 mV below VCM with no mismatch and at worst 35 mV below, and
 over seeds 1 to 40 on the schematic with make trim the low span lies from
 -15.07 % to -15.18 % (mean -15.14 %, sigma 0.021 points). The L loop keeps
 68.3 degrees at the fast corner and 10 uA on the schematic (signoff sim cm)
-and 67.0 degrees on the extracted core. A 6/3 mirror gave a sigma of 0.017
+and 67.0 degrees on the extracted core, about 2 degrees less than with the
+2/1 mirror; the 4/2 mirror that section 1.5 had rejected cost more there
+because the Miller capacitors still loaded L. A 6/3 mirror gave a sigma of 0.017
 points but 64.3 degrees; an 8/1 mirror (larger area at a higher W/L) moved L
 22 mV low and spread the span by 0.037 points; a trim cascode bias 45 mV
 lower (R1 of 12.5 um) narrowed the span's sigma to 0.016 points, but the
