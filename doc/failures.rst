@@ -490,6 +490,18 @@ at 100 uA and tt against sign-off's 159 MHz. layout/extract.tcl now flattens
 the core before extracting, and make pex finds the same 1000.2 fF in the same
 230 capacitors.
 
+3.4 A figure's line split by ngspice's notes
+--------------------------------------------
+
+With the 4/2 L CM mirror, the model's OTA2 fit at the fast corner needs
+dynamic gmin stepping at each operating point, and ngspice writes its notes
+about it to stderr at once while the figures wait in stdout's buffer. The
+bench runs wrote both into one log, and in one CI run on a clean clone a
+note landed inside the line "gp2_11 = 0.00022...", so the model row read no
+value and failed; the same run had passed in the working tree. The batch
+runner now writes stdout and stderr to separate files and keeps the log as
+stdout followed by stderr (tests/bench.test).
+
 4 Model
 =======
 

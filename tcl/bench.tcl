@@ -73,10 +73,19 @@ proc gigota::bench::spiceinit {folder {root ""}} {
 proc gigota::bench::batch {folder name} {
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b $name.sp > $name.log 2>@1}]
+    # ngspice writes its notes to stderr unbuffered and the figures to
+    # stdout buffered, so one file for both can split a figure's line. The
+    # log holds stdout, then stderr.
+    set status [catch {exec ngspice -b $name.sp > $name.out 2> $name.err}]
     cd $here
-    set channel [open [file join $folder $name.log]]
-    set log [read $channel]
+    set log ""
+    foreach part {out err} {
+        set channel [open [file join $folder $name.$part]]
+        append log [read $channel]
+        close $channel
+    }
+    set channel [open [file join $folder $name.log] w]
+    puts -nonewline $channel $log
     close $channel
     return [list $status $log]
 }
