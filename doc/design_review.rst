@@ -267,9 +267,10 @@ are not covered yet, and are listed here so that they are not lost.
      - The capacitance budget of L summed to more than its total.
      - major
      - C_L is budgeted at 249 fF per side with every part counted.
-     - make sim prints C_L per side (245 fF at tt on the extracted core);
-       runs/crossings.txt, where the two ss crossings exceed the budget
-       (doc/failures.rst, section 1.17).
+     - make sim prints C_L per side (245 fF at tt on the extracted core,
+       runs/sim_corners.txt); the slow corner (254 fF) and the two ss
+       crossings (runs/crossings.txt) exceed the budget, listed in
+       signoff/pending (doc/failures.rst, section 1.17).
    * - R26
      - A part trimmed up loses the same share of its L pole, and the
        bandwidth row runs only at the untrimmed code.

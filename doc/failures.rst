@@ -229,16 +229,20 @@ removed. On the extracted core the loop keeps 67.0 degrees at the fast
 corner and 10 uA with the 4/2 mirror of section 1.20 (signoff run
 signoff/gigota.toml at commit 64ef202, runs/signoff).
 
-1.17 C_L over its budget at the slow crossings
-----------------------------------------------
+1.17 C_L over its budget at the slow corner
+-------------------------------------------
 
-make sim on the extracted core (commit a1cec14) gives C_L = 245 fF per side
-at tt, under the 249 fF of the budget, but 252 and 257 fF at the two
+make sim on the extracted core gives C_L = 245 fF per side at tt and 238 fF
+at the fast corner, under the 249 fF of the L node's budget, but 254 fF at
+the slow corner (runs/sim_corners.txt) and 252 and 257 fF at the two
 crossings with the ss process (runs/crossings.txt), where the gate
 capacitance of OTA2's and OTA3's devices is larger. The bandwidth rows hold
-there (code 0 at least 111.4 MHz at the crossings), so the budget, which is
-set at the locked corners, is missed only at the crossings, and no change was
-made.
+there with room (at the slow corner 175.4 MHz at the untrimmed code and
+152.2 MHz at code 0, since gm2 + G_L rises more than C_L at -40 C; at the
+crossings at least 111.4 MHz at code 0). The largest part left is the L
+wiring (63 fF per side in make pex, against 30 fF in the budget), which
+would need the OTA2 and OTA1 loads redrawn side by side; that was not done,
+and signoff/pending lists the case.
 
 1.18 THD rose by 5 dB with the longer OTA2
 ------------------------------------------
