@@ -155,9 +155,10 @@ whole macro on the extracted core.
 Both configurations gave SIGNOFF PASS. `signoff run signoff/gigota_core.toml`
 on the same commit (runs/signoff/gigota_core_verdict.txt) found zero errors
 in Magic's rules and in the kit's KLayout deck, an LVS match, and the core's
-own gmT row met. The list signoff/pending holds two cases that no row judges
-(the device headroom on the extracted core, and A0 at the hot, low-supply
-crossings), and no row.
+own gmT row met. The list signoff/pending holds three cases that no row
+judges (the device headroom on the extracted core, A0 at the hot, low-supply
+crossings, and C_L's 254 fF per side at the slow corner, over the L node's
+budget of 249 fF; runs/sim_corners.txt), and no row.
 
 On the schematic, `signoff sim signoff/gigota.toml cm --corner C --schematic
 --samples 0` at the three locked corners at commit a1cec14 gave at least
