@@ -45,6 +45,18 @@ proc gigota::bench::netlist {{view schematic}} {
     return $text
 }
 
+# The "name = value" lines of TEXT as a dict of name to the value as
+# printed, trimmed, whether a number or not; the caller judges the values.
+proc gigota::bench::printed {text} {
+    set found [dict create]
+    foreach line [split $text "\n"] {
+        if {[regexp {^(\w+) = (.*)$} [string trim $line] -> name value]} {
+            dict set found $name [string trim $value]
+        }
+    }
+    return $found
+}
+
 # the view as a title line names it
 proc gigota::bench::viewName {view} {
     switch -- $view {

@@ -54,12 +54,7 @@ proc gigota::trimtable::title {settings} {
 # the table must be there and be a finite number, or nothing is printed.
 proc gigota::trimtable::figures {text} {
     variable rows
-    set found [dict create]
-    foreach line [split $text "\n"] {
-        if {[regexp {^(\w+) = (.*)$} [string trim $line] -> name value]} {
-            dict set found $name [string trim $value]
-        }
-    }
+    set found [gigota::bench::printed $text]
     foreach {label name format unit} $rows {
         if {![dict exists $found $name]} {
             error "the trim bench printed no $name"

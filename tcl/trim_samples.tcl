@@ -31,12 +31,7 @@ source [file join $gigota::samples::root tcl pool.tcl]
 proc gigota::samples::figures {seed output status} {
     variable columns
     set row [dict create seed $seed status $status]
-    set found [dict create]
-    foreach line [split $output "\n"] {
-        if {[regexp {^(\w+) = (.*)$} [string trim $line] -> name value]} {
-            dict set found $name [string trim $value]
-        }
-    }
+    set found [gigota::bench::printed $output]
     foreach name $columns {
         set value ""
         if {[dict exists $found $name]} {
