@@ -292,6 +292,19 @@ mirror units keep only 40 mV above vdsat at ff and 85 C with the built R1 of
 17 um, so they would leave saturation there. Neither was kept. The drawn
 mirror cells grew by 1 um each, which widened the core by 6 um.
 
+1.21 Risers at fixed x cut off by the wider mirror
+-------------------------------------------------
+
+Widening the L CM amplifier's mirror cells (section 1.20) moved every group
+right of them by 6 um, but six risers in layout/gigota_core.tcl sat at fixed
+x positions (the L risers, the CMFB output, mirror and reference risers), and
+the output risers from the CMFB sense resistors had no track extension on
+the PMOS row. make drc found 12 metal2 spacing errors where the OUTN riser
+now ended beside its track, and make lvs failed pin matching. The fixed
+risers are now placed from their groups' columns (x_pair, x_cmfb), and the
+output risers extend the PMOS row's tracks to themselves; DRC is 0 in both
+decks and LVS matches.
+
 2 Trim range and step
 =====================
 

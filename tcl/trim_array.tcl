@@ -163,7 +163,7 @@ if {[info script] eq $::argv0} {
     }
     puts "  best arrays, joint margin over every curve (percentage points):"
     foreach item [lrange [gigota::trimarray::search $curves \
-            [lsort -integer [list 28 29 30 31 32 33 34 35 36 37 38 39 40]] \
+            {28 29 30 31 32 33 34 35 36 37 38 39 40} \
             {8 9 10 11 12 13 14 15 16} $unit] 0 7] {
         lassign $item margin base untrimmed worst
         set figures [gigota::trimarray::margins {*}[dict get $curves tt] $base $untrimmed $unit]
