@@ -296,14 +296,14 @@ mirror cells grew by 1 um each, which widened the core by 6 um.
 -------------------------------------------------
 
 Widening the L CM amplifier's mirror cells (section 1.20) moved every group
-right of them by 6 um, but six risers in layout/gigota_core.tcl sat at fixed
-x positions (the L risers, the CMFB output, mirror and reference risers), and
-the output risers from the CMFB sense resistors had no track extension on
-the PMOS row. make drc found 12 metal2 spacing errors where the OUTN riser
-now ended beside its track, and make lvs failed pin matching. The fixed
-risers are now placed from their groups' columns (x_pair, x_cmfb), and the
-output risers extend the PMOS row's tracks to themselves; DRC is 0 in both
-decks and LVS matches.
+right of them by 6 um, but five risers and one label in
+layout/gigota_core.tcl sat at fixed x positions (the L risers, the CMFB
+output, mirror and reference risers), and the output risers from the CMFB
+sense resistors had no track extension on the PMOS row. make drc found 12
+metal2 spacing errors where the OUTN riser now ended beside its track, and
+make lvs failed pin matching. The fixed risers are now placed from their
+groups' columns (x_pair, x_cmfb), and the output risers extend the PMOS row's
+tracks to themselves; DRC is 0 in both decks and LVS matches.
 
 2 Trim range and step
 =====================
