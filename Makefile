@@ -83,65 +83,77 @@ test: netlist layout drc lvs pex
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # -----------------------------------------------------------------------------
-# Drawn core
+# Drawn cells
 # -----------------------------------------------------------------------------
+# Every drawn leaf has its own Magic script in layout/, which sources
+# layout/draw.tcl. CELL picks one of them for layout, drc, lvs and pex.
 PDK_ROOT ?= /opt/pdk
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_DRC := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
 NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
-CORE_GDS := build/layout/gigota_core.gds
+DRAWN    := gigota_core $(filter gigota_bias gigota_trim,$(basename $(notdir $(wildcard layout/gigota_*.tcl))))
+CELL     ?=
+SELECTED := $(or $(CELL),$(DRAWN))
 
-layout: $(CORE_GDS)
+layout: $(SELECTED:%=build/layout/%.gds)
 
-$(CORE_GDS): layout/gigota_core.tcl
-	@rm -rf build/layout && mkdir -p build/layout
-	$(MAGIC) layout/gigota_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
-	@test -s $@ || { echo "make layout: no $@ written, see build/layout/magic.log"; exit 1; }
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	@mkdir -p build/layout
+	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "make layout: no $@ written, see build/layout/$*.log"; exit 1; }
 	@echo "make layout: $@"
 
 # Magic's full rules, then the kit's KLayout deck on one thread
-drc: $(CORE_GDS)
-	@mkdir -p build/drc
-	$(MAGIC) layout/drc.tcl > build/drc/magic.log 2>&1 || true
-	@grep -E '^  .* [0-9]+$$' build/drc/magic.log || true
-	@grep -E '^magic drc errors = [0-9]+$$' build/drc/magic.log || { echo "make drc: Magic gave no count"; exit 1; }
-	@grep -qx 'magic drc errors = 0' build/drc/magic.log
-	klayout -b -r $(KLAYOUT_DRC) -rd input=$(CURDIR)/$(CORE_GDS) -rd top_cell=gigota_core \
-	    -rd report=$(CURDIR)/build/drc/klayout.lyrdb -rd feol=1 -rd beol=1 -rd offgrid=1 \
-	    -rd thr=1 > build/drc/klayout.log 2>&1
-	@test -s build/drc/klayout.lyrdb || { echo "make drc: KLayout wrote no report"; exit 1; }
-	@items=$$(grep -c '<item>' build/drc/klayout.lyrdb); echo "klayout drc items = $$items"; test $$items -eq 0
+drc: $(SELECTED:%=drc-%)
+
+drc-%: build/layout/%.gds
+	@rm -rf build/drc/$* && mkdir -p build/drc/$*
+	CELL=$* $(MAGIC) layout/drc.tcl > build/drc/$*/magic.log 2>&1 || true
+	@grep -E '^  .* [0-9]+$$' build/drc/$*/magic.log || true
+	@grep -E '^magic drc errors = [0-9]+$$' build/drc/$*/magic.log | sed 's/^/$*: /' | grep . \
+	    || { echo "make drc: Magic gave no count for $*"; exit 1; }
+	@grep -qx 'magic drc errors = 0' build/drc/$*/magic.log
+	klayout -b -r $(KLAYOUT_DRC) -rd input=$(CURDIR)/build/layout/$*.gds -rd top_cell=$* \
+	    -rd report=$(CURDIR)/build/drc/$*/klayout.lyrdb -rd feol=1 -rd beol=1 -rd offgrid=1 \
+	    -rd thr=1 > build/drc/$*/klayout.log 2>&1
+	@test -s build/drc/$*/klayout.lyrdb || { echo "make drc: KLayout wrote no report for $*"; exit 1; }
+	@items=$$(grep -c '<item>' build/drc/$*/klayout.lyrdb); echo "$*: klayout drc items = $$items"; test $$items -eq 0
 
 # Netgen with the kit's setup. The end dummies (gate, source and drain on
-# one supply) are dropped from the extraction first, since the schematic
-# has none.
-lvs: $(CORE_GDS) build/netlist/gigota_core.spice
-	@rm -rf build/lvs && mkdir -p build/lvs
-	cd build/lvs && MODE=lvs $(MAGIC) ../../layout/extract.tcl > magic.log 2>&1
-	@test -s build/lvs/gigota_core.spice || { echo "make lvs: no extraction, see build/lvs/magic.log"; exit 1; }
-	@awk '!($$1 ~ /^X/ && $$2 == $$3 && $$3 == $$4 && $$4 == $$5)' build/lvs/gigota_core.spice > build/lvs/layout.spice
-	@echo "make lvs: $$(( $$(grep -c '^X' build/lvs/gigota_core.spice) - $$(grep -c '^X' build/lvs/layout.spice) )) shorted dummies dropped"
-	netgen -batch lvs "build/lvs/layout.spice gigota_core" "build/netlist/gigota_core.spice gigota_core" \
-	    $(NETGEN_SETUP) build/lvs/gigota_core.out > build/lvs/netgen.log 2>&1
-	@grep -m1 'Final result' build/lvs/gigota_core.out || { echo "make lvs: netgen gave no result"; exit 1; }
-	@grep -q 'Final result: Circuits match uniquely' build/lvs/gigota_core.out
-	@! grep -q 'Property errors were found' build/lvs/gigota_core.out
+# one supply) are dropped from the extraction first, since the schematics
+# have none.
+lvs: $(SELECTED:%=lvs-%)
+
+lvs-%: build/layout/%.gds build/netlist/%.spice layout/extract.tcl
+	@rm -rf build/lvs/$* && mkdir -p build/lvs/$*
+	cd build/lvs/$* && CELL=$* MODE=lvs $(MAGIC) ../../../layout/extract.tcl > magic.log 2>&1
+	@test -s build/lvs/$*/$*.spice || { echo "make lvs: no extraction of $*, see build/lvs/$*/magic.log"; exit 1; }
+	@awk '!($$1 ~ /^X/ && $$2 == $$3 && $$3 == $$4 && $$4 == $$5)' build/lvs/$*/$*.spice > build/lvs/$*/layout.spice
+	@echo "make lvs: $$(( $$(grep -c '^X' build/lvs/$*/$*.spice) - $$(grep -c '^X' build/lvs/$*/layout.spice) )) shorted dummies dropped from $*"
+	netgen -batch lvs "build/lvs/$*/layout.spice $*" "build/netlist/$*.spice $*" \
+	    $(NETGEN_SETUP) build/lvs/$*/$*.out > build/lvs/$*/netgen.log 2>&1
+	@grep -m1 'Final result' build/lvs/$*/$*.out | sed 's/^/$*: /' | grep . || { echo "make lvs: netgen gave no result for $*"; exit 1; }
+	@grep -q 'Final result: Circuits match uniquely' build/lvs/$*/$*.out
+	@! grep -q 'Property errors were found' build/lvs/$*/$*.out
 
 # the picture in doc/, committed with its generator
-picture: $(CORE_GDS)
-	klayout -zz -r layout/picture.py -rd gds=$(CORE_GDS) -rd png=doc/gigota_core.png
+picture: build/layout/gigota_core.gds
+	klayout -zz -r layout/picture.py -rd gds=build/layout/gigota_core.gds -rd png=doc/gigota_core.png
 	@echo "make picture: doc/gigota_core.png"
 
 # capacitance only, flat, with the schematic's port order; the benches that
 # read it depend on pex, which extracts again only after make layout
-pex: build/pex/gigota_core.spice
-	@awk '/^C/ {count++; value = $$4; sub(/f$$/, "", value); total += value} \
-	    END {printf "make pex: %d capacitors, %.1f fF\n", count, total}' build/pex/gigota_core.spice
+pex: $(SELECTED:%=build/pex/%.spice)
+	@for cell in $(SELECTED); do \
+	    awk -v cell=$$cell '/^C/ {count++; value = $$4; sub(/f$$/, "", value); total += value} \
+	        END {printf "make pex: %s, %d capacitors, %.1f fF\n", cell, count, total}' build/pex/$$cell.spice; \
+	done
 
-build/pex/gigota_core.spice: $(CORE_GDS) layout/extract.tcl
-	@rm -rf build/pex && mkdir -p build/pex
-	cd build/pex && MODE=pex $(MAGIC) ../../layout/extract.tcl > magic.log 2>&1 || { rm -f gigota_core.spice; exit 1; }
-	@test -s build/pex/gigota_core.spice || { rm -f build/pex/gigota_core.spice; echo "make pex: no extraction, see build/pex/magic.log"; exit 1; }
+build/pex/%.spice: build/layout/%.gds layout/extract.tcl
+	@rm -rf build/pex/$* && mkdir -p build/pex/$*
+	cd build/pex/$* && CELL=$* MODE=pex $(MAGIC) ../../../layout/extract.tcl > magic.log 2>&1 || { rm -f $*.spice; exit 1; }
+	@test -s build/pex/$*/$*.spice || { echo "make pex: no extraction of $*, see build/pex/$*/magic.log"; exit 1; }
+	@cp build/pex/$*/$*.spice $@
 
 # -----------------------------------------------------------------------------
 # Model, long sweep and datasheet (outside CI)

@@ -1,14 +1,15 @@
 # =============================================================================
-# drc.tcl             Magic full-rule DRC of the drawn core
+# drc.tcl             Magic full-rule DRC of a drawn cell
 # =============================================================================
 
-# Reads the core's GDS as written by layout/gigota_core.tcl. The last line is
-# "magic drc errors = N"; make drc fails on any other count or on no line.
-set gds build/layout/gigota_core.gds
+# Reads the GDS of the cell named by CELL as its layout script wrote it. The
+# last line is "magic drc errors = N"; make drc fails on any other count or
+# on no line.
+set cell $::env(CELL)
 
 gds readonly true
-gds read $gds
-load gigota_core
+gds read build/layout/$cell.gds
+load $cell
 select top cell
 drc style drc(full)
 drc on

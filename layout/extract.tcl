@@ -1,22 +1,24 @@
 # =============================================================================
-# extract.tcl         flat extraction of the drawn core for LVS or PEX
+# extract.tcl         flat extraction of a drawn cell for LVS or PEX
 # =============================================================================
 
-# Run from build/lvs or build/pex with MODE set to lvs (devices only) or pex
-# (devices and capacitance to substrate and between nets).
+# Run from build/lvs/CELL or build/pex/CELL with CELL set to the cell and
+# MODE to lvs (devices only) or pex (devices and capacitance to substrate and
+# between nets).
 set mode $::env(MODE)
+set cell $::env(CELL)
 
 gds readonly true
-gds read ../layout/gigota_core.gds
-load gigota_core
+gds read ../../layout/$cell.gds
+load $cell
 
 # Extracted with its MIM subcells in place, the core came out 30 fF lighter
-# than the same layout flattened, which is what sign-off extracts, so it is
-# flattened first.
-flatten gigota_core_flat
-load gigota_core_flat
-cellname delete gigota_core
-cellname rename gigota_core_flat gigota_core
+# than the same layout flattened, which is what sign-off extracts, so every
+# cell is flattened first.
+flatten ${cell}_flat
+load ${cell}_flat
+cellname delete $cell
+cellname rename ${cell}_flat $cell
 select top cell
 
 extract do local
@@ -36,5 +38,5 @@ ext2spice subcircuit top on
 if {$mode eq "pex"} {
     ext2spice cthresh 0
 }
-ext2spice -o gigota_core.spice
+ext2spice -o $cell.spice
 quit -noprompt
