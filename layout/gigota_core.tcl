@@ -339,25 +339,58 @@ wire m4 0.3 [from n1 g.nbias2] $y_nbias [from n1 g.nbiasc] $y_nbias
 # Ports and probed nets
 # =============================================================================
 
+# Each port is a 2 um metal4 pad, on which the top cell lands a via4 from
+# metal5. Pads reached from below stand in columns at least 4 um apart.
+proc port_pad {name x y index} {
+    pad m4 2.0 $x $y
+    tag $name m4 $x $y $index
+}
+
+# ground and supply from the tap rings' left ends
+via_stack 2.0 0.3 m1 m4
+via_stack 2.0 [expr {[at p top] - 0.3}] m1 m4
+
+# pads on the metal2 tracks
+foreach {net row x y} [list \
+    inp   n2 [from n2 g.inp] [expr {[at n2 g.inp] - 1.0}] \
+    inn   n2 [upto n2 g.inn] [expr {[at n2 g.inn] + 1.0}] \
+    tail2 n1 100.0           [expr {[at n1 tail2] - 1.0}] \
+    pload p  88.0            [expr {[at p g.pload] - 1.0}] \
+    lcmg  n1 [from n1 g.lcmg] [expr {[at n1 g.lcmg] + 1.0}] \
+    cmg   n1 221.5           [expr {[at n1 g.cmg] + 1.0}]] {
+    set track [expr {$net in {inp inn lcmg cmg pload} ? "g.$net" : $net}]
+    via_stack $x [at $row $track] m2 m4
+}
+
+# outputs from their risers, 1.35 um to each side
+set y_pad 40.0
+via_stack $xp $y_pad m3 m4
+via_stack $xn $y_pad m3 m4
+wire m4 0.5 [expr {$xp - 2.5}] $y_pad $xp $y_pad
+wire m4 0.5 $xn $y_pad [expr {$xn + 2.5}] $y_pad
+
+# sense node of the output loop, out to the right of the CMFB sense pair
+wire m4 0.3 [lindex $cms_b 0] $y_cms 221.5 $y_cms
+
 set index 1
-foreach {name layer x y} [list \
-    INP   m2 [from n2 g.inp]         [at n2 g.inp] \
-    INN   m2 [from n2 g.inn]         [at n2 g.inn] \
-    OUTP  m3 $xp                     [at n1 top] \
-    OUTN  m3 $xn                     [at n1 top] \
-    VCM   m4 [from n1 g.vcm2]        $y_vcm \
-    TAILG m4 [from n2 g.tailg1]      $y_tailg \
-    TAILC m4 [from n2 g.tailc1]      $y_tailc \
-    PLOAD m2 [from p g.pload]        [at p g.pload] \
-    NBIAS m4 [from n2 g.nbias1]      $y_nbias \
-    TAIL2 m2 [from n1 tail2]         [at n1 tail2] \
-    LCMS  m4 [lindex $ota2_lcms_b 0] $y_lcms \
-    LCMG  m2 [from n1 g.lcmg]        [at n1 g.lcmg] \
-    CMS   m4 [lindex $cms_b 0]       $y_cms \
-    CMG   m2 [from n1 g.cmg]         [at n1 g.cmg] \
-    VDD   m1 2.0                     [expr {[at n1 top] + 1.8}] \
-    VSS   m1 2.0                     0.3] {
-    tag $name $layer $x $y $index
+foreach {name x y} [list \
+    INP   [from n2 g.inp]              [expr {[at n2 g.inp] - 1.0}] \
+    INN   [upto n2 g.inn]              [expr {[at n2 g.inn] + 1.0}] \
+    OUTP  [expr {$xp - 2.5}]           $y_pad \
+    OUTN  [expr {$xn + 2.5}]           $y_pad \
+    VCM   60.0                         [expr {$y_vcm + 1.0}] \
+    TAILG 132.0                        [expr {$y_tailg + 1.0}] \
+    TAILC 108.4                        [expr {$y_tailc - 1.0}] \
+    PLOAD 88.0                         [expr {[at p g.pload] - 1.0}] \
+    NBIAS 92.0                         [expr {$y_nbias - 1.0}] \
+    TAIL2 100.0                        [expr {[at n1 tail2] - 1.0}] \
+    LCMS  [lindex $ota2_lcms_b 0]      [expr {$y_lcms + 1.0}] \
+    LCMG  [from n1 g.lcmg]             [expr {[at n1 g.lcmg] + 1.0}] \
+    CMS   221.5                        [expr {$y_cms + 1.0}] \
+    CMG   221.5                        [expr {[at n1 g.cmg] + 1.0}] \
+    VDD   2.0                          [expr {[at p top] - 1.0}] \
+    VSS   2.0                          1.3] {
+    port_pad $name $x $y $index
     incr index
 }
 tag lp    m2 [from p lp]      [at p lp]
