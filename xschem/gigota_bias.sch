@@ -26,7 +26,7 @@ N 20 -370 20 -300 {lab=TAILG}
 N 20 -300 20 -230 {lab=TAILG}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l3 sig_type=std_logic lab=TAILG}
 
-C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MCI L=0.5 W=320 nf=8 mult=1 ad=46.4 as=58 pd=322.32 ps=402.9 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MCI L=0.5 W=320 nf=16 mult=1 ad=46.4 as=52.2 pd=324.64 ps=365.22 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -20 -200 -60 -200 {lab=IBE}
 C {devices/lab_pin.sym} -60 -200 0 0 {name=l4 sig_type=std_logic lab=IBE}
 N 20 -200 50 -200 {lab=VSS}
@@ -58,7 +58,7 @@ N 380 -340 380 -290 {lab=PLOAD}
 N 380 -290 380 -230 {lab=PLOAD}
 C {devices/lab_pin.sym} 380 -290 0 0 {name=l12 sig_type=std_logic lab=PLOAD}
 
-C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 1 {name=MCP L=0.5 W=320 nf=8 mult=1 ad=46.4 as=58 pd=322.32 ps=402.9 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 1 {name=MCP L=0.5 W=320 nf=16 mult=1 ad=46.4 as=52.2 pd=324.64 ps=365.22 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 420 -200 460 -200 {lab=IBE}
 C {devices/lab_pin.sym} 460 -200 0 1 {name=l13 sig_type=std_logic lab=IBE}
 N 380 -200 350 -200 {lab=VSS}
