@@ -21,7 +21,7 @@ all: netlist
 # -----------------------------------------------------------------------------
 # Netlists from the schematics
 # -----------------------------------------------------------------------------
-netlist: $(NETLISTS) build/netlist/gigota_core.spice
+netlist: $(NETLISTS) build/netlist/gigota_core.spice build/netlist/gigota.spice
 
 # xschem can exit 0 with a netlist of comments only, so the subckt is checked.
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
@@ -33,6 +33,13 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 CORE_LEAVES := $(patsubst %,build/netlist/%.spice,gigota_ota1 gigota_ota2 gigota_ota3 gigota_cmfb)
 build/netlist/gigota_core.spice: spice/gigota_core.spice $(CORE_LEAVES)
 	cat $(CORE_LEAVES) spice/gigota_core.spice > $@
+
+# The top cell for LVS: its leaves, and spice/gigota.spice without the
+# estimated wire loads (the instances xw...), which the layout draws as wires.
+build/netlist/gigota.spice: build/netlist/gigota_core.spice build/netlist/gigota_bias.spice \
+        build/netlist/gigota_trim.spice spice/gigota.spice
+	cat $(filter build/%,$^) > $@
+	grep -v '^xw' spice/gigota.spice >> $@
 
 # -----------------------------------------------------------------------------
 # Simulation
@@ -91,11 +98,15 @@ PDK_ROOT ?= /opt/pdk
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_DRC := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
 NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
-DRAWN    := gigota_core $(filter gigota_bias gigota_trim,$(basename $(notdir $(wildcard layout/gigota_*.tcl))))
+LEAVES   := gigota_core gigota_bias gigota_trim
+DRAWN    := $(LEAVES) gigota
 CELL     ?=
 SELECTED := $(or $(CELL),$(DRAWN))
 
 layout: $(SELECTED:%=build/layout/%.gds)
+
+# the top cell reads its leaves' saved cells and also writes its LEF
+build/layout/gigota.gds: $(LEAVES:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout

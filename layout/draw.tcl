@@ -77,6 +77,22 @@ proc pieces {cell layer} {
     return [lsort -real -index 0 $boxes]
 }
 
+# Port labels of a saved cell as a dict of name to the centres of its
+# labels, in um
+proc ports {cell} {
+    global build
+    set fh [open [file join $build $cell.mag]]
+    set text [read $fh]
+    close $fh
+    set unit [expr {[regexp {magscale 1 2} $text] ? 0.005 : 0.01}]
+    set found [dict create]
+    foreach {-> a b c d name} [regexp -all -inline -line \
+            {^rlabel \S+ (\S+) (\S+) (\S+) (\S+) \S+ (\S+)$} $text] {
+        dict lappend found $name [list [expr {($a + $c) * $unit / 2}] [expr {($b + $d) * $unit / 2}]]
+    }
+    return $found
+}
+
 # Metal1 pins of a MOS cell: diffusion columns, which read d s d s ... from
 # the left, and the gate strips above them
 proc mos_pins {cell} {
@@ -115,13 +131,14 @@ proc pad {layer size x y} {
 
 # Square pads that meet every surround rule on all four sides
 proc via_stack {x y from to} {
-    set order {li m1 m2 m3 m4}
+    set order {li m1 m2 m3 m4 m5}
     for {set k [lsearch $order $from]} {$k < [lsearch $order $to]} {incr k} {
         switch [lindex $order $k] {
             li {pad li 0.29 $x $y; pad m1 0.29 $x $y; pad mcon 0.17 $x $y}
             m1 {pad m1 0.32 $x $y; pad m2 0.32 $x $y; pad via1 0.26 $x $y}
             m2 {pad m2 0.37 $x $y; pad m3 0.49 $x $y; pad via2 0.28 $x $y}
             m3 {pad m3 0.49 $x $y; pad m4 0.49 $x $y; pad via3 0.32 $x $y}
+            m4 {pad m4 1.18 $x $y; pad m5 1.6 $x $y; pad via4 1.18 $x $y}
         }
     }
 }
@@ -364,14 +381,18 @@ proc clear_stamps {path} {
     close $fh
 }
 
-# Saves the current cell and writes its GDS into build/layout, then quits.
-proc finish {} {
+# Saves the current cell and writes its GDS into build/layout, and with
+# "lef" its abstract, in which all but the pins is obstruction. Then quits.
+proc finish {args} {
     global build top
     select top cell
     set here [pwd]
     cd $build
     save $top
     gds write $top.gds
+    if {"lef" in $args} {
+        lef write -hide
+    }
     cd $here
     clear_stamps $build/$top.gds
     quit -noprompt

@@ -5,26 +5,29 @@
 namespace eval gigota::bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable cells {gigota_ota1 gigota_ota2 gigota_ota3 gigota_cmfb gigota_bias gigota_trim}
+    variable drawn {gigota_core gigota_bias gigota_trim}
 }
 
 # Leaf cell netlists as make netlist writes them, or for VIEW extracted the
-# core as make pex extracts it, with the bias and trim leaves. VIEW model has
-# the extracted core and every leaf, for the model's fits.
+# three drawn leaves (core, bias and trim) as make pex extracts them. VIEW
+# model has the drawn leaves extracted and the core's four leaves from their
+# schematics, for the model's fits.
 proc gigota::bench::netlist {{view schematic}} {
     variable root
     variable cells
+    variable drawn
     switch -- $view {
         schematic {
             set paths {}
             set leaves $cells
         }
         extracted {
-            set paths [list [file join $root build pex gigota_core.spice]]
-            set leaves {gigota_bias gigota_trim}
+            set paths [lmap cell $drawn {file join $root build pex $cell.spice}]
+            set leaves {}
         }
         model {
-            set paths [list [file join $root build pex gigota_core.spice]]
-            set leaves $cells
+            set paths [lmap cell $drawn {file join $root build pex $cell.spice}]
+            set leaves [lrange $cells 0 3]
         }
         default {
             error "view must be schematic, extracted or model, got '$view'"
@@ -61,7 +64,7 @@ proc gigota::bench::printed {text} {
 proc gigota::bench::viewName {view} {
     switch -- $view {
         schematic { return schematic }
-        extracted { return "extracted core" }
+        extracted { return "extracted layout" }
         model     { return "model" }
         default {
             error "view must be schematic, extracted or model, got '$view'"

@@ -83,7 +83,7 @@ proc gigota::characterise::fail {message} {
 
 proc gigota::characterise::netlist_text {view} {
     if {$view eq "extracted"} {
-        return "extracted core (make pex) with bias and trim from their schematics"
+        return "core, bias and trim extracted (make pex)"
     }
     return "schematic"
 }

@@ -761,8 +761,8 @@ proc gigota::model::lookUp {table code} {
 # -----------------------------------------------------------------------------
 
 # Writes header.spice and cells.spice in FOLDER for one corner, with the
-# extracted core and every leaf as sign-off gives them to the model bench.
-# Needs tcl/header.tcl.
+# drawn leaves extracted and the core's four leaves from their schematics, as
+# sign-off gives them to the model bench. Needs tcl/header.tcl.
 proc gigota::model::prepare {folder corner temp vdd {seed 0} {res ""} {cap ""}} {
     file delete -force $folder
     file mkdir $folder

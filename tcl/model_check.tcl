@@ -68,7 +68,7 @@ if {[lindex $argv 0] eq "--locked"} {
     set commit [gigota::commit::stamp $root]
     set channel [open $csv w]
     puts $channel "# written by make model-record (tcl/model_check.tcl --locked) at commit $commit on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]"
-    puts $channel "# transistors: whole macro with the core extracted by make pex, bias and trim from schematics"
+    puts $channel "# transistors: whole macro with core, bias and trim extracted by make pex"
     puts $channel "# model: model/gigota.sv in Icarus, parameters fitted at the same corner by tcl/model.tcl"
     puts $channel "corner,ibe_ua,gmt_transistors_ms,gmt_model_ms,err_pct,code_transistors,code_model"
     puts $channel [join $rows "\n"]
@@ -94,4 +94,4 @@ if {[catch {
     fail $message
 }
 lassign [gigota::header::passives $corner [dict get $options --res] [dict get $options --cap]] res cap
-report "gigota model at $corner, $temp C, $vdd V, resistors $res, capacitors $cap (transistors: extracted core)" $result
+report "gigota model at $corner, $temp C, $vdd V, resistors $res, capacitors $cap (transistors: extracted layout)" $result

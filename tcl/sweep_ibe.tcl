@@ -121,7 +121,7 @@ foreach {corner temp vdd} $gigota::header::corners {
 set commit [gigota::commit::stamp $root]
 set channel [open $csv w]
 puts $channel "# written by make sweep-ibe (tcl/sweep_ibe.tcl) at commit $commit on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]"
-puts $channel "# transistors: whole macro with the core extracted by make pex, bias and trim from schematics, code $code, +/-$vdText mV"
+puts $channel "# transistors: whole macro with core, bias and trim extracted by make pex, code $code, +/-$vdText mV"
 puts $channel "# model: model/gigota.sv in Icarus, parameters fitted at the same corner by tcl/model.tcl"
 puts $channel "# line: through the origin, fitted from $fitText on the transistors (minimax); failure: simulation error, or more than $bandText % off the line"
 puts $channel "corner,ibe_ua,gmt_transistors_ms,gmt_model_ms,line_ms,dev_pct,failure"

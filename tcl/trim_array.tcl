@@ -152,7 +152,7 @@ if {[info script] eq $::argv0} {
         dict set curves $name [list $currents $gms]
     }
 
-    puts [format "trim array search, 27 C, I_BE = 50 uA, extracted core, %d curves, built base leg %d units" \
+    puts [format "trim array search, 27 C, I_BE = 50 uA, extracted layout, %d curves, built base leg %d units" \
         [dict size $curves] $built]
     puts [format "  %-16s %8s %8s %8s %8s %10s" curve "span up" "down" "step" margin "gmT (mS)"]
     dict for {name curve} $curves {

@@ -101,7 +101,7 @@ test sim-2.2 {a figure that a bench printed is returned as printed} -body {
 # Default view and title
 # -----------------------------------------------------------------------------
 
-test sim-3.1 {the script's default view is the extracted core} -body {
+test sim-3.1 {the script's default view is the extracted layout} -body {
     dict get [gigota::sim::options {tt 27 1.8}] view
 } -result extracted
 
@@ -119,9 +119,9 @@ test sim-3.4 {make sim VIEW=schematic passes the schematic view} -body {
         [string match "*make pex: *" $output]
 } -result {1 0}
 
-test sim-3.5 {the title names the extracted core} -body {
+test sim-3.5 {the title names the extracted layout} -body {
     gigota::sim::title [gigota::sim::options {tt 27 1.8}]
-} -result {gigota at tt, 27 C, 1.8 V, resistors typical, capacitors typical, extracted core}
+} -result {gigota at tt, 27 C, 1.8 V, resistors typical, capacitors typical, extracted layout}
 
 test sim-3.6 {the title names the schematic and the corner's own passives} -body {
     gigota::sim::title [gigota::sim::options {ss -40 1.62 --view schematic}]
@@ -129,7 +129,7 @@ test sim-3.6 {the title names the schematic and the corner's own passives} -body
 
 test sim-3.7 {the title names passives that were given} -body {
     gigota::sim::title [gigota::sim::options {ff 85 1.98 --res typical --cap typical}]
-} -result {gigota at ff, 85 C, 1.98 V, resistors typical, capacitors typical, extracted core}
+} -result {gigota at ff, 85 C, 1.98 V, resistors typical, capacitors typical, extracted layout}
 
 # -----------------------------------------------------------------------------
 # Node L

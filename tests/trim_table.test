@@ -90,7 +90,7 @@ proc standin_output {} {
 # Arguments and default view
 # -----------------------------------------------------------------------------
 
-test trimtable-1.1 {the script's default view is the extracted core} -body {
+test trimtable-1.1 {the script's default view is the extracted layout} -body {
     dict get [gigota::trimtable::options {tt 1.8 0}] view
 } -result extracted
 
@@ -136,7 +136,7 @@ test trimtable-1.7 {an unknown option stops} -body {
 
 test trimtable-2.1 {the title names corner, temperature, supply, passives, seed and view} -body {
     gigota::trimtable::title [gigota::trimtable::options {tt 1.8 0}]
-} -result {gigota trim at tt, 27 C, 1.8 V, resistors typical, capacitors typical, seed 0, extracted core}
+} -result {gigota trim at tt, 27 C, 1.8 V, resistors typical, capacitors typical, seed 0, extracted layout}
 
 test trimtable-2.2 {the title at a slow sample on the schematic} -body {
     gigota::trimtable::title [gigota::trimtable::options {ss 1.62 7 --view schematic}]
@@ -153,7 +153,7 @@ test trimtable-2.3 {the title on the model with passives given} -body {
 test trimtable-3.1 {every row with its value and unit} -body {
     gigota::trimtable::table [gigota::trimtable::options {tt 1.8 0}] \
         [gigota::trimtable::figures $printed]
-} -result {gigota trim at tt, 27 C, 1.8 V, resistors typical, capacitors typical, seed 0, extracted core
+} -result {gigota trim at tt, 27 C, 1.8 V, resistors typical, capacitors typical, seed 0, extracted layout
   chosen code                            15
   untrimmed error                      2.96 %
   residual error after trim           -0.13 %
