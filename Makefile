@@ -80,13 +80,15 @@ device:
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 # The suite's closing line is kept in build/tests.log for .ci/run to repeat.
-# Both configurations run even when the first fails.
+# Every configuration runs even when one fails: the drawn leaves and the top
+# cell alone first, then the whole macro.
+CONFIGS := gigota_core gigota_bias gigota_trim gigota_macro gigota
+
 test: netlist layout drc lvs pex
 	@mkdir -p build
 	@tclsh tests/all.tcl > build/tests.log 2>&1; status=$$?; cat build/tests.log; exit $$status
 	@status=0; \
-	signoff run signoff/gigota_core.toml || status=1; \
-	signoff run signoff/gigota.toml || status=1; \
+	for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # -----------------------------------------------------------------------------
