@@ -24,9 +24,12 @@ all: netlist
 netlist: $(NETLISTS) build/netlist/gigota_core.spice build/netlist/gigota.spice
 
 # xschem can exit 0 with a netlist of comments only, so the subckt is checked.
+# Its first line names the schematic by its absolute path, which would make
+# the netlist differ from one checkout to the next, so it is dropped.
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem
 	$(XSCHEM) -o build/netlist -N $*.spice $<
+	@sed -i '/^\*\* sch_path:/d' $@
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subckt"; rm -f $@; exit 1; }
 
 # the drawn core with its four leaves, for LVS and sign-off
@@ -149,10 +152,13 @@ lvs-%: build/layout/%.gds build/netlist/%.spice layout/extract.tcl
 	@grep -q 'Final result: Circuits match uniquely' build/lvs/$*/$*.out
 	@! grep -q 'Property errors were found' build/lvs/$*/$*.out
 
-# the picture in doc/, committed with its generator
-picture: build/layout/gigota_core.gds
-	klayout -zz -r layout/picture.py -rd gds=build/layout/gigota_core.gds -rd png=doc/gigota_core.png
-	@echo "make picture: doc/gigota_core.png"
+# the pictures in doc/, committed with their generator
+picture: build/layout/gigota_core.gds build/layout/gigota.gds
+	klayout -zz -r layout/picture.py -rd gds=build/layout/gigota_core.gds -rd png=doc/gigota_core.png \
+	    -rd width=1600 -rd height=720
+	klayout -zz -r layout/picture.py -rd gds=build/layout/gigota.gds -rd png=doc/gigota.png \
+	    -rd width=1100 -rd height=1000
+	@echo "make picture: doc/gigota_core.png doc/gigota.png"
 
 # capacitance only, flat, with the schematic's port order; the benches that
 # read it depend on pex, which extracts again only after make layout
@@ -184,8 +190,8 @@ model-record: netlist pex
 sweep-ibe: netlist pex
 	tclsh tcl/sweep_ibe.tcl runs/sweep-ibe.csv
 
-# Reads runs/ and the project's own files only, so it works on a clean
-# clone. Needs gnuplot (Debian's gnuplot-nox).
+# Reads doc/datasheet_template.rst, runs/ and signoff/pending only, so it
+# works on a clean clone. Needs gnuplot (Debian's gnuplot-nox).
 datasheet:
 	tclsh tcl/datasheet.tcl
 
@@ -194,7 +200,8 @@ datasheet:
 characterise: netlist pex
 	tclsh tcl/characterise.tcl --view extracted
 
-# keeps the last sign-off table and verdicts in runs/signoff
+# keeps each configuration's sign-off report, table and commit, and the top
+# cell's pins from its LEF, in runs/signoff
 signoff-record:
 	tclsh tcl/signoff_record.tcl
 

@@ -1,23 +1,27 @@
 # =============================================================================
-# signoff_record.tcl  keeps sign-off's table and verdicts in runs/
+# signoff_record.tcl  keeps sign-off's reports and tables in runs/
 # =============================================================================
 
 package require json
+package require json::write
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl options.tcl]
 source [file join $root tcl commit.tcl]
+source [file join $root tcl lef.tcl]
 
 namespace eval gigota::record {
-    variable heading {row where value unit netlist}
+    variable heading  {row where value unit netlist}
     variable verdicts {PASS OPEN FAIL ERROR}
+    variable command  "make signoff-record (tclsh tcl/signoff_record.tcl)"
 }
 
 # -----------------------------------------------------------------------------
-# Reading the run
+# Reading a run
 # -----------------------------------------------------------------------------
 
 proc gigota::record::report {folder} {
+    variable verdicts
     set path [file join $folder report.json]
     if {![file isfile $path]} {
         error "no sign-off report $path (signoff run first)"
@@ -28,7 +32,7 @@ proc gigota::record::report {folder} {
     if {[catch {json::json2dict $text} report]} {
         error "$path is not JSON: $report"
     }
-    foreach key {verdict inputs figures} {
+    foreach key {verdict inputs figures checks} {
         if {![dict exists $report $key]} {
             error "$path has no $key"
         }
@@ -39,7 +43,7 @@ proc gigota::record::report {folder} {
     if {$verdict eq "PARTIAL"} {
         error "$path is a partial run, which is not recorded"
     }
-    if {$verdict ni $::gigota::record::verdicts} {
+    if {$verdict ni $verdicts} {
         error "$path has the verdict '$verdict'"
     }
     return $report
@@ -89,17 +93,121 @@ proc gigota::record::values {path} {
     return [lrange $lines 1 end]
 }
 
+# Every configuration but the locked limits, which are only included. The
+# run folder is named by the top-level name key, or by the file.
+proc gigota::record::configurations {folder} {
+    set names {}
+    foreach path [lsort [glob -nocomplain -directory $folder *.toml]] {
+        if {[string match *.limits.toml $path]} {
+            continue
+        }
+        set channel [open $path]
+        set lines [split [read $channel] "\n"]
+        close $channel
+        set name [file rootname [file tail $path]]
+        foreach line $lines {
+            if {[regexp {^\s*\[} $line]} {
+                break
+            }
+            regexp {^\s*name\s*=\s*"([^"]+)"} $line -> name
+        }
+        if {[string match {*$*} $name]} {
+            error "$path: the name '$name' takes variables, which the recorder does not expand"
+        }
+        lappend names $name [file join signoff [file tail $path]]
+    }
+    if {![llength $names]} {
+        error "$folder holds no sign-off configuration"
+    }
+    return $names
+}
+
+# What the tables' figures were simulated on, from the layouts that the run
+# read and the label sign-off gives its table
+proc gigota::record::netlist {report rows} {
+    set drawn {}
+    foreach input [lsort [dict keys [dict get $report inputs]]] {
+        if {[regexp {^build/layout/(\w+)\.gds$} $input -> cell]} {
+            lappend drawn $cell
+        }
+    }
+    set labels [lsort -unique [lmap row $rows {lindex [split $row ,] 4}]]
+    if {![llength $drawn]} {
+        set text "every cell from its schematic"
+    } else {
+        set text "[join $drawn {, }] extracted from the layout and every other cell from its schematic"
+    }
+    if {[llength $labels]} {
+        append text ", labelled \"[join $labels {", "}]\" by sign-off"
+    }
+    return $text
+}
+
 # -----------------------------------------------------------------------------
 # Writing the record
 # -----------------------------------------------------------------------------
 
-proc gigota::record::banner {name title fields} {
-    set lines [list "# [string repeat = 77]" [format "# %-24s %s" $name $title] \
-        "# [string repeat = 77]"]
-    foreach {key value} $fields {
-        lappend lines [format "# %-11s %s" $key: $value]
+# Sign-off's report holds absolute paths in its items (the faults' logs)
+# and each check's run time, so only the verdict, figures, checks and
+# inputs are kept, with the seconds left out and every text relative to the
+# checkout. The figures keep sign-off's own digits.
+proc gigota::record::report_json {report repository} {
+    set figures {}
+    dict for {name value} [dict get $report figures] {
+        lappend figures $name [Scalar $value]
     }
-    return $lines
+    set checks {}
+    dict for {name check} [dict get $report checks] {
+        set items {}
+        foreach item [dict get $check items] {
+            set fields {}
+            dict for {key value} $item {
+                lappend fields $key [json::write string [Relative $value $repository]]
+            }
+            lappend items [json::write object {*}$fields]
+        }
+        set recorded {}
+        dict for {figure entry} [dict get $check figures] {
+            set fields {}
+            dict for {key value} $entry {
+                lappend fields $key [Scalar $value]
+            }
+            lappend recorded $figure [json::write object {*}$fields]
+        }
+        set notes [lmap note [dict get $check notes] {json::write string [Relative $note $repository]}]
+        lappend checks $name [json::write object status [json::write string [dict get $check status]] \
+            items [json::write array {*}$items] figures [json::write object {*}$recorded] \
+            notes [json::write array {*}$notes]]
+    }
+    set inputs {}
+    dict for {name hash} [dict get $report inputs] {
+        lappend inputs $name [json::write string $hash]
+    }
+    return [json::write object verdict [json::write string [dict get $report verdict]] \
+        figures [json::write object {*}$figures] checks [json::write object {*}$checks] \
+        inputs [json::write object {*}$inputs]]
+}
+
+# A run's logs may be named from another checkout than the one recording
+# it, so any absolute path into build/signoff is cut as well.
+proc gigota::record::Relative {text repository} {
+    regsub -all {/\S*?/(build/signoff/)} [string map [list "$repository/" ""] $text] {\1} text
+    return $text
+}
+
+proc gigota::record::Scalar {value} {
+    if {$value in {true false null} || [string is double -strict $value]} {
+        return $value
+    }
+    return [json::write string $value]
+}
+
+proc gigota::record::banner {name title} {
+    list "# [string repeat = 77]" [format "# %-24s %s" $name $title] "# [string repeat = 77]"
+}
+
+proc gigota::record::fields {fields {prefix "# "}} {
+    lmap {key value} $fields {format "%s%-11s %s" $prefix $key: $value}
 }
 
 proc gigota::record::spill {path lines} {
@@ -108,76 +216,112 @@ proc gigota::record::spill {path lines} {
     close $channel
 }
 
+# Records and generated documents are no sources of a run, so changes to
+# them alone leave the commit unmarked.
+proc gigota::record::stamp {repository} {
+    set stamp [gigota::commit::stamp $repository]
+    if {[string match *+changes $stamp]} {
+        set edits [exec git -C $repository status --porcelain --untracked-files=no]
+        set sources [lsearch -all -inline -not -regexp [split $edits "\n"] {^.. (runs|doc)/}]
+        if {![llength $sources]} {
+            set stamp [string range $stamp 0 end-8]
+        }
+    }
+    return $stamp
+}
+
 proc gigota::record::main {arguments} {
-    variable heading
+    variable command
     global root
-    set settings [gigota::options::parse \
-        [dict create --from [file join $root build signoff] --out [file join $root runs signoff]] \
-        $arguments "usage: tclsh tcl/signoff_record.tcl ?--from BUILD/signoff? ?--out DIR?"]
+    set settings [gigota::options::parse [dict create \
+        --from [file join $root build signoff] --out [file join $root runs signoff] \
+        --configurations [file join $root signoff] --lef [file join $root build layout gigota.lef]] \
+        $arguments "usage: tclsh tcl/signoff_record.tcl ?--from BUILD/signoff? ?--out DIR?\
+            ?--configurations DIR? ?--lef FILE?"]
     set from [file normalize [dict get $settings --from]]
     set out  [file normalize [dict get $settings --out]]
+    set lef  [file normalize [dict get $settings --lef]]
     if {[catch {exec git -C $from rev-parse --show-toplevel} repository]} {
         error "$from lies in no git repository: $repository"
     }
-
-    set macro [file join $from gigota]
-    set core  [file join $from gigota_core]
-    set macroReport [report $macro]
-    set coreReport  [report $core]
-    check_inputs $macroReport $repository [file join $macro report.json]
-    check_inputs $coreReport  $repository [file join $core report.json]
-    set rows [values [file join $macro spec values.csv]]
-
-    set commit [gigota::commit::stamp $repository]
+    set commit [stamp $repository]
     set format "%Y-%m-%d %H:%M UTC"
-    set macroDate [clock format [file mtime [file join $macro report.json]] -format $format -gmt 1]
-    set coreDate  [clock format [file mtime [file join $core report.json]] -format $format -gmt 1]
-    set command "make signoff-record (tclsh tcl/signoff_record.tcl)"
-    set netlist "extracted core with bias and trim from their schematics, labelled \"schematic\" by sign-off"
 
-    # the drawn area comes from the core's own configuration
-    set area ""
-    if {[dict exists $coreReport figures gigota_core.area_um2]} {
-        set area [dict get $coreReport figures gigota_core.area_um2]
-        if {![string is double -strict $area]} {
-            error "[file join $core report.json]: area '$area' is not a number"
+    # every configuration with a finished run, checked before anything is written
+    set files {}
+    set missing {}
+    set recorded {}
+    foreach {name configuration} [configurations [dict get $settings --configurations]] {
+        set folder [file join $from $name]
+        if {![file isfile [file join $folder report.json]]} {
+            lappend missing $name
+            continue
         }
+        set report [report $folder]
+        set path [file join $folder report.json]
+        if {[dict exists $report name] && [dict get $report name] ne $name} {
+            error "$path is the run of '[dict get $report name]', not of $name"
+        }
+        check_inputs $report $repository $path
+
+        # a configuration with spec rows has sign-off's table of them
+        set rows {}
+        set table [file join $folder spec values.csv]
+        if {[llength [dict filter [dict get $report figures] key spec.*]] || [file exists $table]} {
+            set rows [values $table]
+        }
+
+        set date [clock format [file mtime $path] -format $format -gmt 1]
+        set provenance [list command "signoff run $configuration" commit $commit date $date \
+            netlist [netlist $report $rows] recorded $command]
+        lappend files ${name}_report.json [list [report_json $report $repository]]
+        lappend files ${name}_commit.txt [concat [banner ${name}_commit.txt "sign-off run of $name"] \
+            [fields $provenance ""]]
+        if {[llength $rows]} {
+            lappend files ${name}_values.csv [concat [banner ${name}_values.csv \
+                "sign-off figures of $name"] [fields $provenance] \
+                [list [join $gigota::record::heading ,]] $rows]
+        }
+        lappend recorded "$name [dict get $report verdict]"
+    }
+    if {![llength $recorded]} {
+        error "no configuration has a finished run in $from"
     }
 
-    set lines [banner gigota_values.csv "sign-off figures of gigota" [list \
-        command "signoff run signoff/gigota.toml" \
-        commit $commit \
-        date $macroDate \
-        netlist $netlist \
-        recorded $command]]
-    if {$area ne ""} {
-        lappend lines "# area:       gigota_core.area_um2 from signoff run signoff/gigota_core.toml, $coreDate"
-    }
-    lappend lines [join $heading ,] {*}$rows
-    if {$area ne ""} {
-        lappend lines "gigota_core.area_um2,drawn,$area,um2,layout"
+    # the top cell's abstract, written with its layout
+    if {[file isfile $lef]} {
+        foreach source {layout/gigota.tcl layout/draw.tcl} {
+            set file [file join $repository $source]
+            if {[file isfile $file] && [file mtime $file] > [file mtime $lef]} {
+                error "$lef is older than $source; make layout CELL=gigota first"
+            }
+        }
+        set macro [gigota::lef::read $lef gigota]
+        set date [clock format [file mtime $lef] -format $format -gmt 1]
+        set source [string map [list "$repository/" ""] $lef]
+        lappend files gigota_pins.csv [concat [banner gigota_pins.csv "pins of the top cell gigota"] \
+            [fields [list command "make layout CELL=gigota (lef write -hide)" commit $commit date $date source $source \
+                width [format %.3f [dict get $macro width]] \
+                height [format %.3f [dict get $macro height]] recorded $command]] \
+            [gigota::lef::rows $macro]]
     }
 
-    set macroVerdict [banner gigota_verdict.txt "sign-off verdict of gigota" [list \
-        command "signoff run signoff/gigota.toml" commit $commit date $macroDate recorded $command]]
-    lappend macroVerdict [dict get $macroReport verdict]
-    set coreVerdict [banner gigota_core_verdict.txt "sign-off verdict of the drawn core" [list \
-        command "signoff run signoff/gigota_core.toml" commit $commit date $coreDate recorded $command]]
-    lappend coreVerdict [dict get $coreReport verdict]
-
-    # all three or none
+    # all or none
     file mkdir $out
-    set written {}
-    foreach {name lines} [list gigota_values.csv $lines gigota_verdict.txt $macroVerdict \
-            gigota_core_verdict.txt $coreVerdict] {
+    foreach {name lines} $files {
         spill [file join $out $name] $lines
-        lappend written $name
     }
-    foreach name $written {
+    foreach {name lines} $files {
         file rename -force [file join $out $name.new] [file join $out $name]
     }
-    puts "signoff-record: [llength $rows] figures of commit $commit ([dict get $macroReport verdict],\
-        core [dict get $coreReport verdict]) in $out"
+
+    puts "signoff-record: commit $commit, [join $recorded {, }] in $out"
+    foreach name $missing {
+        puts "signoff-record: $name has no finished run in $from, so its record is left as it was"
+    }
+    if {![file isfile $lef]} {
+        puts "signoff-record: $lef is missing, so no pin record is written"
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
