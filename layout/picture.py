@@ -1,8 +1,8 @@
 # =============================================================================
-# picture.py          PNG of the drawn core for the docs
+# picture.py          PNG of a drawn cell for the docs
 # =============================================================================
 # Run as: klayout -zz -r layout/picture.py -rd gds=GDS -rd png=PNG
-# It writes the picture that doc/gigota_core.png holds.
+# -rd width=W -rd height=H. It writes doc/gigota_core.png and doc/gigota.png.
 
 import pya
 
@@ -16,6 +16,7 @@ COLOURS = {
     (69, 20): 0xd040d0,   # metal 2
     (70, 20): 0x20c0c0,   # metal 3
     (71, 20): 0xf0a000,   # metal 4
+    (72, 20): 0x804000,   # metal 5
     (89, 44): 0x808000,   # MIM capacitor
 }
 
@@ -35,4 +36,4 @@ while not layer.at_end():
     view.set_layer_properties(layer, props)
     layer.next()
 view.zoom_fit()
-view.save_image(png, 1600, 720)
+view.save_image(png, int(width), int(height))
