@@ -163,6 +163,13 @@ proc tag {name layer x y {index 0}} {
     if {$index > 0} {port make $index}
 }
 
+# Port on a metal4 pad of SIZE um, on which the top cell lands a via4 from
+# metal5
+proc port_pad {name index x y {size 2.0}} {
+    pad m4 $size $x $y
+    tag $name m4 $x $y $index
+}
+
 # Tap ring 0.6 um wide, p (psd) or n (nsd, in an n-well), with li and metal1.
 # Contacts stop 0.4 um short of the corners so that each strip is one box.
 proc tap_ring {kind x1 y1 x2 y2} {
@@ -325,6 +332,25 @@ proc snake {cell inst x y} {
         lappend ends [list $xc [expr {$y - ($b + $d) / 2}]]
     }
     return [lsort -real -index 0 $ends]
+}
+
+# Straight resistor placed at (x, y), upright or turned by 90 degrees. The
+# generator contacts both ends on metal1 itself, so unlike snake nothing is
+# added. Returns the centres of the two ends, the lower or the left first.
+proc resistor {cell inst x y {orient 0}} {
+    place $cell $inst $x $y $orient
+    set ends {}
+    foreach head [pieces $cell xpolycontact] {
+        lassign $head a b c d
+        set u [expr {($a + $c) / 2}]
+        set v [expr {($b + $d) / 2}]
+        if {$orient == 90} {
+            lappend ends [list [expr {$x + $v}] [expr {$y - $u}]]
+        } else {
+            lappend ends [list [expr {$x + $u}] [expr {$y + $v}]]
+        }
+    }
+    return [lsort -real -index [expr {$orient == 90 ? 0 : 1}] $ends]
 }
 
 # MIM with its lower-left corner at (x, y). Returns the top plate and the

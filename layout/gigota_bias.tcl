@@ -5,19 +5,6 @@
 source [file join [file dirname [info script]] draw.tcl]
 begin gigota_bias
 
-# Straight poly resistor centred at (x, y). The generator draws its ends on
-# metal1 already, so unlike snake nothing is added. Returns the centres of
-# both ends, the lower first.
-proc resistor {cell inst x y} {
-    place $cell $inst $x $y
-    set ends {}
-    foreach head [pieces $cell xpolycontact] {
-        lassign $head a b c d
-        lappend ends [list [expr {$x + ($a + $c) / 2}] [expr {$y + ($b + $d) / 2}]]
-    }
-    return [lsort -real -index 1 $ends]
-}
-
 # =============================================================================
 # Devices
 # =============================================================================

@@ -339,12 +339,8 @@ wire m4 0.3 [from n1 g.nbias2] $y_nbias [from n1 g.nbiasc] $y_nbias
 # Ports and probed nets
 # =============================================================================
 
-# Each port is a 2 um metal4 pad, on which the top cell lands a via4 from
-# metal5. Pads reached from below stand in columns at least 4 um apart.
-proc port_pad {name x y index} {
-    pad m4 2.0 $x $y
-    tag $name m4 $x $y $index
-}
+# Pads reached from below by the top cell's metal5 stand in columns at least
+# 4 um apart.
 
 # ground and supply from the tap rings' left ends
 via_stack 2.0 0.3 m1 m4
@@ -390,7 +386,7 @@ foreach {name x y} [list \
     CMG   221.5                        [expr {[at n1 g.cmg] + 1.0}] \
     VDD   2.0                          [expr {[at p top] - 1.0}] \
     VSS   2.0                          1.3] {
-    port_pad $name $x $y $index
+    port_pad $name $index $x $y
     incr index
 }
 tag lp    m2 [from p lp]      [at p lp]

@@ -6,35 +6,12 @@ source [file join [file dirname [info script]] draw.tcl]
 begin gigota_trim
 
 # =============================================================================
-# Own procedures
-# =============================================================================
-
-# Straight resistor turned by 90 degrees, so that it lies along a row. The
-# generator puts metal1 on both ends. Returns their centres, left first.
-proc flat_resistor {cell inst x y} {
-    place $cell $inst $x $y 90
-    set ends {}
-    foreach head [pieces $cell xpolycontact] {
-        lassign $head a b c d
-        lappend ends [list [expr {$x + ($b + $d) / 2}] [expr {$y - ($a + $c) / 2}]]
-    }
-    return [lsort -real -index 0 $ends]
-}
-
-# Port pad on metal4 over the end of a metal3 riser
-proc port_pad {name index x y} {
-    via_stack $x $y m3 m4
-    pad m4 2.4 $x $y
-    tag $name m4 $x $y $index
-}
-
-# =============================================================================
 # Devices
 # =============================================================================
 
 set unit     [mos $nstd 8 16 1]
 set switch   [mos $nstd 1 0.15 1]
-set resistor [device $rpo {l 17 nx 1 snake 0 guard 0}]
+set res_ref [device $rpo {l 17 nx 1 snake 0 guard 0}]
 
 # cascodes as one multi-finger device a leg
 foreach {leg count} {in 6 base 34 4 16 3 8 2 4 1 2 0 1} {
@@ -95,7 +72,7 @@ set leg_gap  2.0
 
 # Bottom row: reference resistor, then the legs from the input to bit 0, so
 # that the IREF and TRIM pads fall in port order along the bottom edge.
-set x [expr {$x_left + [bound $resistor 3] - [bound $resistor 1] + 1.5}]
+set x [expr {$x_left + [bound $res_ref 3] - [bound $res_ref 1] + 1.5}]
 set items {}
 foreach leg {in base 4 3 2 1 0} {
     set specs [dict get $legs $leg]
@@ -108,7 +85,7 @@ set cascodes [mos_row p 0 $x_right 0 {{IREF} {TRIM4 TRIM3 TRIM2 TRIM1 TRIM0} {VD
      {NREF high_base high_bit4 high_bit3 high_bit2 high_bit1 high_bit0} {TAIL}} $items]
 
 set y_res [expr {[at cascodes low_in] + 4.0}]
-lassign [flat_resistor $resistor r1 [expr {$x_left - [bound $resistor 1]}] $y_res] \
+lassign [resistor $res_ref r1 [expr {$x_left - [bound $res_ref 1]}] $y_res 90] \
     iref_end nref_end
 
 # mirror rows, bottom first, each sharing its lower ring strip
@@ -216,10 +193,13 @@ foreach {name x y} [list \
     NREF  $x_nref    [expr {$y_top - 1.2}] \
     VDD   1.2        $y_vdd \
     VSS   1.2        $y_vss] {
-    port_pad $name $index $x $y
+    via_stack $x $y m3 m4
+    port_pad $name $index $x $y 2.4
     incr index
 }
-port_pad VDD 9 [expr {$x_right - 1.2}] $y_vdd
-port_pad VSS 10 [expr {$x_right - 1.2}] $y_vss
+foreach {name index y} [list VDD 9 $y_vdd VSS 10 $y_vss] {
+    via_stack [expr {$x_right - 1.2}] $y m3 m4
+    port_pad $name $index [expr {$x_right - 1.2}] $y 2.4
+}
 
 finish
