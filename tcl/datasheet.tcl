@@ -13,6 +13,8 @@ namespace eval gigota::datasheet {
     variable cornerNames {tt slow fast}
     variable covered {}
     variable scripts {}
+
+    # column types, with their wording and their tests
     variable types {
         number   {"a number"               {[IsNumber $value]}}
         optional {"a number, nan or empty" {$value in {"" nan} || [IsNumber $value]}}
@@ -22,62 +24,70 @@ namespace eval gigota::datasheet {
         text     {"filled"                 {$value ne ""}}
         any      {"" 1}
     }
+
+    # the points each curve and table needs at least
+    variable least {gmt_code 96 thd_amplitude 2 gmt_frequency 30 noise_spectrum 10 noise_corners 3
+        gmt_temperature 2 gmt_supply 2 gain 6 supply_current 2}
 }
-namespace eval gigota::datasheet::fill {}
+
+# placeholders, which see the procedures above by path
+namespace eval gigota::datasheet::fill {
+    namespace path ::gigota::datasheet
+}
 
 # -----------------------------------------------------------------------------
 # Records
 # -----------------------------------------------------------------------------
 
-# A CSV record: '#' lines, of which "# key: value" and "# written by ..."
-# lines are its provenance, then a heading and rows. COLUMNS pairs each
-# column the reader needs with its type. With none, the record holds only
-# provenance, and its "key: value" lines may go without '#'.
-proc gigota::datasheet::read_run {path columns} {
-    variable types
-    variable cornerNames
+proc gigota::datasheet::Contents {path {what "run file"}} {
     if {![file isfile $path]} {
-        error "run file $path is missing"
+        error "$what $path is missing"
     }
     set channel [open $path]
-    set lines [split [read $channel] "\n"]
+    set text [read $channel]
     close $channel
+    return $text
+}
 
+# A CSV record: provenance in '#' lines, then a heading and rows. COLUMNS
+# pairs each column with its type, and NEEDS names the provenance lines it
+# must have. A commit file has no columns and its lines go without '#'.
+proc gigota::datasheet::read_run {path columns {needs {}}} {
+    variable types
+    variable cornerNames
     set provenance [dict create]
     set heading {}
     set rows {}
     set number 0
-    foreach line $lines {
+    foreach line [split [Contents $path] \n] {
         incr number
+        set fields [lmap field [split $line ,] {string trim $field}]
         if {[regexp {^#\s*written by (.+?) at commit (\S+) on (.+?)\s*$} $line -> command commit date]} {
-            foreach key {command commit date} {
-                dict lappend provenance $key [set $key]
-            }
-        } elseif {[regexp {^#\s*(\w+):\s*(.*?)\s*$} $line -> key value]} {
+            dict lappend provenance command $command
+            dict lappend provenance commit $commit
+            dict lappend provenance date $date
+        } elseif {[regexp {^#\s*(\w+):\s*(.*?)\s*$} $line -> key value]
+                || (![llength $columns] && [regexp {^(\w+):\s*(.*?)\s*$} $line -> key value])} {
             dict lappend provenance $key $value
         } elseif {[string index $line 0] eq "#" || [string trim $line] eq ""} {
             continue
-        } elseif {![llength $columns] && [regexp {^(\w+):\s*(.*?)\s*$} $line -> key value]} {
-            dict lappend provenance $key $value
         } elseif {![llength $columns]} {
             error "$path line $number: cannot read '$line'"
         } elseif {![llength $heading]} {
-            set heading [lmap field [split $line ,] {string trim $field}]
-            foreach {name type} $columns {
+            set heading $fields
+            foreach name [dict keys $columns] {
                 if {$name ni $heading} {
                     error "$path: the heading has no column $name"
                 }
             }
+        } elseif {[llength $fields] != [llength $heading]} {
+            error "$path line $number: [llength $fields] fields where the heading has [llength $heading]"
         } else {
-            set fields [lmap field [split $line ,] {string trim $field}]
-            if {[llength $fields] != [llength $heading]} {
-                error "$path line $number: [llength $fields] fields where the heading has [llength $heading]"
-            }
             set row [dict create :line $number]
             foreach name $heading value $fields {
                 dict set row $name $value
             }
-            foreach {name type} $columns {
+            dict for {name type} $columns {
                 set value [dict get $row $name]
                 lassign [dict get $types $type] what test
                 if {![expr $test]} {
@@ -90,20 +100,14 @@ proc gigota::datasheet::read_run {path columns} {
     if {[llength $columns] && ![llength $rows]} {
         error "$path holds no rows"
     }
-    return [dict create path $path provenance $provenance rows $rows]
-}
-
-proc gigota::datasheet::Get {dictionary key} {
-    if {[dict exists $dictionary $key]} {
-        return [dict get $dictionary $key]
+    set run [dict create path $path provenance $provenance rows $rows]
+    foreach key $needs {
+        provenance $run $key
     }
+    return $run
 }
 
-proc gigota::datasheet::IsNumber {value} {
-    expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}
-}
-
-# one provenance line, which every record must have
+# a provenance line, which must be there
 proc gigota::datasheet::provenance {run key} {
     if {![dict exists $run provenance $key]} {
         error "[dict get $run path] has no '$key:' line"
@@ -111,27 +115,24 @@ proc gigota::datasheet::provenance {run key} {
     return [join [dict get $run provenance $key] "; "]
 }
 
-proc gigota::datasheet::Needs {run args} {
-    foreach key $args {
-        provenance $run $key
+proc gigota::datasheet::Get {dictionary args} {
+    if {[dict exists $dictionary {*}$args]} {
+        return [dict get $dictionary {*}$args]
     }
-    return $run
 }
 
-# the netlist of a record that holds transistor and model figures
-proc gigota::datasheet::transistors {run} {
-    foreach key {netlist transistors} {
-        if {[dict exists $run provenance $key]} {
-            return [join [dict get $run provenance $key] "; "]
-        }
-    }
-    error "[dict get $run path] has neither a '# netlist:' nor a '# transistors:' line"
+proc gigota::datasheet::IsNumber {value} {
+    expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}
+}
+
+proc gigota::datasheet::Mean {numbers} {
+    expr {[tcl::mathop::+ {*}$numbers] / double([llength $numbers])}
 }
 
 # A failed point may hold nan or nothing, every other one a figure.
 proc gigota::datasheet::read_sweep {path} {
     set sweep [read_run $path {corner corner ibe_ua number gmt_transistors_ms optional
-        gmt_model_ms optional line_ms optional dev_pct optional failure text}]
+        gmt_model_ms optional line_ms optional dev_pct optional failure text} transistors]
     foreach row [dict get $sweep rows] {
         foreach name {gmt_transistors_ms gmt_model_ms line_ms dev_pct} {
             if {[dict get $row failure] eq "none" && ![IsNumber [dict get $row $name]]} {
@@ -139,21 +140,13 @@ proc gigota::datasheet::read_sweep {path} {
             }
         }
     }
-    transistors $sweep
     return $sweep
 }
 
-# Sign-off's report as make signoff-record keeps it, with the command,
-# commit and date of its run from the commit file beside it
+# sign-off's report, with the provenance of its commit file
 proc gigota::datasheet::read_report {path} {
-    set run [Needs [read_run [string map {_report.json _commit.txt} $path] {}] \
-        command commit date netlist]
-    if {![file isfile $path]} {
-        error "run file $path is missing"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set run [read_run [string map {_report.json _commit.txt} $path] {} {command commit date netlist}]
+    set text [Contents $path]
     if {[catch {json::json2dict $text} report] || [catch {dict size $report}]} {
         error "$path is not a JSON object"
     }
@@ -168,78 +161,59 @@ proc gigota::datasheet::read_report {path} {
     return [dict replace $run path $path report $report]
 }
 
+# pending items and their reasons
 proc gigota::datasheet::read_pending {path} {
-    if {![file isfile $path]} {
-        error "pending list $path is missing"
-    }
-    set channel [open $path]
     set items {}
-    foreach line [split [read $channel] "\n"] {
-        if {[string trim $line] ne "" && [string index $line 0] ne "#"} {
-            if {![regexp {^(\S+)\s+(.+)$} $line -> key reason]} {
-                error "$path: '$line' has no reason"
-            }
-            lappend items $key [string trim $reason]
+    foreach line [split [Contents $path "pending list"] \n] {
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
+            continue
         }
+        if {![regexp {^(\S+)\s+(.*\S)} $line -> name reason]} {
+            error "$path: '$line' has no reason"
+        }
+        lappend items $name $reason
     }
-    close $channel
     return $items
 }
 
-# titles of the documents in doc/, to cite them by title
-proc gigota::datasheet::document_titles {folder} {
-    set titles [dict create]
-    foreach path [glob -nocomplain -directory $folder *.rst] {
-        set channel [open $path]
-        if {[regexp -line {^[A-Za-z].*$} [read $channel] title]} {
-            dict set titles doc/[file tail $path] [string trim $title]
-        }
-        close $channel
-    }
-    return $titles
-}
-
-# Reads and checks every record before anything is written. A record is
-# named by its path in runs/ without the extension.
+# every record, named by its path in runs/ without the extension
 proc gigota::datasheet::collect {runs} {
     variable root
+    variable least
+    set signoff [file join $runs signoff]
     set records [dict create]
-    set names [lmap path [glob -nocomplain -directory [file join $runs signoff] *_report.json] {
-        string range [file tail $path] 0 end-12
-    }]
-    foreach name [lsort $names] {
-        dict set records signoff/${name}_report [read_report [file join $runs signoff ${name}_report.json]]
-        set path [file join $runs signoff ${name}_values.csv]
+
+    # sign-off's reports, each with its table
+    set reports [glob -nocomplain -tails -directory $signoff *_report.json]
+    foreach name [lsort [lmap report $reports {string range $report 0 end-12}]] {
+        dict set records signoff/${name}_report [read_report [file join $signoff ${name}_report.json]]
+        set path [file join $signoff ${name}_values.csv]
         if {[file exists $path]} {
-            dict set records signoff/${name}_values [Needs [read_run $path \
-                {row word where text value number unit any netlist word}] command commit date netlist]
+            dict set records signoff/${name}_values [read_run $path \
+                {row word where text value number unit any netlist word} {command commit date netlist}]
         }
     }
     if {![dict exists $records signoff/gigota_report]} {
-        error "run file [file join $runs signoff gigota_report.json] is missing (make signoff-record)"
+        error "run file [file join $signoff gigota_report.json] is missing (make signoff-record)"
     }
-    set path [file join $runs signoff gigota_pins.csv]
+    set path [file join $signoff gigota_pins.csv]
     if {[file exists $path]} {
-        dict set records signoff/gigota_pins [Needs [read_run $path {pin word direction any use any
-            layer word side text x1 number y1 number x2 number y2 number}] command commit date width height]
+        dict set records signoff/gigota_pins [read_run $path {pin word direction any use any layer word
+            side text x1 number y1 number x2 number y2 number} {command commit date width height}]
     }
 
+    # model against transistors
     dict set records sweep-ibe [read_sweep [file join $runs sweep-ibe.csv]]
-    set check [read_run [file join $runs model-check.csv] {corner corner ibe_ua number
-        gmt_transistors_ms number gmt_model_ms number err_pct number
-        code_transistors integer code_model integer}]
-    transistors $check
-    dict set records model-check $check
+    dict set records model-check [read_run [file join $runs model-check.csv] {corner corner
+        ibe_ua number gmt_transistors_ms number gmt_model_ms number err_pct number
+        code_transistors integer code_model integer} transistors]
 
-    # the points each curve and table needs at least
-    set least {gmt_code 96 thd_amplitude 2 gmt_frequency 30 noise_spectrum 10 noise_corners 3
-        gmt_temperature 2 gmt_supply 2 gain 6 supply_current 2}
+    # characterisation
     dict for {figure names} $gigota::characterise::columns {
         set columns [concat {*}[lmap name $names {
             list $name [expr {$name eq "corner" ? "corner" : $name eq "code" ? "integer" : "number"}]
         }]]
-        set run [Needs [read_run [file join $runs characterise $figure.csv] $columns] \
-            command commit date netlist]
+        set run [read_run [file join $runs characterise $figure.csv] $columns {command commit date netlist}]
         if {[llength [dict get $run rows]] < [dict get $least $figure]} {
             error "[dict get $run path] holds [llength [dict get $run rows]] rows,\
                 at least [dict get $least $figure] needed"
@@ -248,8 +222,7 @@ proc gigota::datasheet::collect {runs} {
     }
 
     return [dict create runs $runs records $records \
-        pending [read_pending [file join $root signoff pending]] \
-        titles [document_titles [file join $root doc]]]
+        pending [read_pending [file join $root signoff pending]]]
 }
 
 proc gigota::datasheet::Record {data name} {
@@ -259,12 +232,45 @@ proc gigota::datasheet::Record {data name} {
     return [dict get $data records $name]
 }
 
+proc gigota::datasheet::Report {data configuration} {
+    dict get [Record $data signoff/${configuration}_report] report
+}
+
+# rows of a record whose columns match every NAME=VALUE filter
+proc gigota::datasheet::Select {data name filters} {
+    set rows [dict get [Record $data $name] rows]
+    foreach filter $filters {
+        lassign [split $filter =] column value
+        set rows [lmap row $rows {
+            set field [Get $row $column]
+            if {$field ne $value && !([IsNumber $field] && [IsNumber $value] && $field == $value)} {
+                continue
+            }
+            set row
+        }]
+    }
+    if {![llength $rows]} {
+        error "no row of runs/$name matches '[join $filters]'"
+    }
+    return $rows
+}
+
+# one column of the rows that the filters select, every value a number
+proc gigota::datasheet::Numbers {data name column {filters {}}} {
+    lmap row [Select $data $name $filters] {
+        if {![IsNumber [Get $row $column]]} {
+            error "runs/$name line [dict get $row :line]: $column is '[Get $row $column]', not a number"
+        }
+        dict get $row $column
+    }
+}
+
 # -----------------------------------------------------------------------------
 # Sign-off rows
 # -----------------------------------------------------------------------------
 
 # A sign-off item: "0.449 % (at least -2, at most 2) at tt temp=27 sample 12;
-# 20 values from -0.4293 to 0.449". Returns its value, unit, place and limits.
+# 20 values from -0.4293 to 0.449"
 proc gigota::datasheet::parse_item {text} {
     if {![regexp {^(\S+)(?: ([^ (]+))? \(([^)]*)\) at ([^;]+?)(?:;.*)?$} $text -> value unit limits where]
             || ![IsNumber $value]} {
@@ -280,20 +286,16 @@ proc gigota::datasheet::parse_item {text} {
     return $result
 }
 
-# The judgement of one row, from the spec check's items or, for a stretch
-# row, from its notes. Empty for a row that sign-off did not judge.
+# a row's limits, from its spec item or its stretch note
 proc gigota::datasheet::judgement {report name} {
-    if {![dict exists $report checks spec]} {
-        return {}
-    }
-    foreach item [dict get $report checks spec items] {
+    foreach item [Get $report checks spec items] {
         if {[dict get $item name] eq $name} {
-            return [dict merge [parse_item [dict get $item text]] [dict create stretch 0]]
+            return [dict replace [parse_item [dict get $item text]] stretch 0]
         }
     }
-    foreach note [dict get $report checks spec notes] {
+    foreach note [Get $report checks spec notes] {
         if {[regexp {^stretch row (\S+), \w+[^:]*: (.*)$} $note -> row text] && $row eq $name} {
-            return [dict merge [parse_item $text] [dict create stretch 1]]
+            return [dict replace [parse_item $text] stretch 1]
         }
     }
     return {}
@@ -308,21 +310,12 @@ proc gigota::datasheet::limit_text {judged} {
     return [expr {$low ne "" ? "at least $low" : $high ne "" ? "at most $high" : ""}]
 }
 
-# Where a sign-off value was taken: "slow temp=27", "tt ibe=1e-05 sample 9"
+# place of a sign-off value, as "tt ibe=1e-05 sample 9"
 proc gigota::datasheet::parse_where {where} {
-    set words [split $where " "]
-    set result [dict create corner [lindex $words 0] conditions {} sample ""]
-    for {set index 1} {$index < [llength $words]} {incr index} {
-        set word [lindex $words $index]
-        if {$word eq "sample" && [string is integer -strict [lindex $words $index+1]]} {
-            dict set result sample [lindex $words [incr index]]
-        } elseif {[regexp {^\w+=\S+$} $word]} {
-            dict lappend result conditions $word
-        } else {
-            error "cannot read the place '$where'"
-        }
+    if {![regexp {^(\w+)((?: \w+=\S+)*)(?: sample (\d+))?$} $where -> corner conditions sample]} {
+        error "cannot read the place '$where'"
     }
-    return $result
+    return [dict create corner $corner conditions [string trim $conditions] sample $sample]
 }
 
 proc gigota::datasheet::condition_text {condition} {
@@ -330,115 +323,100 @@ proc gigota::datasheet::condition_text {condition} {
     switch -- $name {
         ibe     { return "I_BE = [Trim [expr {$value * 1e6}]] uA" }
         temp    { return "$value C" }
-        vdd     { return "$value V" }
         default { return "$name = $value" }
     }
 }
 
-# Min, typical and max of each group of a row's values, a group holding
-# the values of one set of conditions. The typical value is the one at tt,
-# or the mean over mismatch samples.
+# Min, typical and max of a row's values under each set of conditions. Typ
+# is the value at tt, or the mean over mismatch samples.
 proc gigota::datasheet::row_figures {name values judged} {
     set groups [dict create]
     foreach row [dict get $values rows] {
-        if {[dict get $row row] eq $name} {
-            if {[catch {parse_where [dict get $row where]} place]} {
-                error "[dict get $values path] line [dict get $row :line]: $place"
-            }
-            dict lappend groups [dict get $place conditions] [dict replace $place \
-                value [dict get $row value] unit [dict get $row unit]]
+        if {[dict get $row row] ne $name} {
+            continue
         }
+        if {[catch {parse_where [dict get $row where]} place]} {
+            error "[dict get $values path] line [dict get $row :line]: $place"
+        }
+        dict lappend groups [dict get $place conditions] [dict merge $row $place]
     }
+
     set result {}
     dict for {conditions entries} $groups {
         set numbers {}
         set corners {}
         set samples 0
         set typical ""
-        set met 1
         foreach entry $entries {
-            set value [dict get $entry value]
-            lappend numbers $value
+            lappend numbers [dict get $entry value]
             if {[dict get $entry corner] ni $corners} {
                 lappend corners [dict get $entry corner]
             }
             if {[dict get $entry sample] ne ""} {
                 incr samples
             } elseif {[dict get $entry corner] eq "tt"} {
-                set typical $value
-            }
-            if {([dict exists $judged min] && $value < [dict get $judged min])
-                    || ([dict exists $judged max] && $value > [dict get $judged max])} {
-                set met 0
+                set typical [dict get $entry value]
             }
         }
         if {$samples} {
-            set typical [expr {[tcl::mathop::+ {*}$numbers] / double([llength $numbers])}]
+            set typical [Mean $numbers]
         }
+        set low  [tcl::mathfunc::min {*}$numbers]
+        set high [tcl::mathfunc::max {*}$numbers]
+        set met [expr {(![dict exists $judged min] || $low >= [dict get $judged min])
+            && (![dict exists $judged max] || $high <= [dict get $judged max])}]
         lappend result [dict create conditions $conditions corners $corners samples $samples \
-            min [tcl::mathfunc::min {*}$numbers] typ $typical max [tcl::mathfunc::max {*}$numbers] \
-            unit [dict get [lindex $entries 0] unit] met $met]
+            min $low typ $typical max $high unit [dict get [lindex $entries 0] unit] met $met]
     }
     return $result
 }
 
-# The table of the rows that a block of the template names, each with its
-# description
+# the rows that a block of the template names, each with its description
 proc gigota::datasheet::row_table {data configuration named} {
     variable covered
-    set report [dict get [Record $data signoff/${configuration}_report] report]
+    set report [Report $data $configuration]
     set values [Record $data signoff/${configuration}_values]
     set rows {}
     foreach {name about} $named {
         dict lappend covered $configuration $name
         set judged [judgement $report $name]
+        set limit [limit_text $judged]
         set pending [expr {[dict exists [dict get $data pending] $configuration:spec:$name] ? ", pending" : ""}]
         set groups [row_figures $name $values $judged]
         if {![llength $groups]} {
-            lappend rows [list $name $about "" "" "" "" [Get $judged unit] [limit_text $judged] "not measured$pending"]
+            lappend rows [list $name $about "" "" "" "" [Get $judged unit] $limit "not measured$pending"]
         }
         foreach group $groups {
             set conditions [lmap condition [dict get $group conditions] {condition_text $condition}]
+            set corners [join [dict get $group corners] ", "]
             if {[dict get $group samples]} {
-                lappend conditions "[dict get $group samples] samples at [join [dict get $group corners] {, }]"
-            } else {
-                lappend conditions [join [dict get $group corners] ", "]
+                set corners "[dict get $group samples] samples at $corners"
             }
             if {[dict get $group met]} {
                 set status met
-            } elseif {[Get $judged stretch] eq "1"} {
+            } elseif {[Get $judged stretch]} {
                 set status "missed (stretch)"
             } else {
                 set status "missed$pending"
             }
-            lappend rows [list $name $about [join $conditions ", "] {*}[lmap key {min typ max} {
-                number [dict get $group $key]
-            }] [dict get $group unit] [limit_text $judged] $status]
+            set figures [lmap key {min typ max} {number [dict get $group $key]}]
+            lappend rows [list $name $about [join [linsert $conditions end $corners] ", "] {*}$figures \
+                [dict get $group unit] $limit $status]
         }
     }
-    return [table {Row Parameter Conditions Min Typ Max Unit Limit Status} $rows]
+    return [list_table {Row Parameter Conditions Min Typ Max Unit Limit Status} $rows]
 }
 
-# Every row that sign-off judged must be described by the template.
+# every judged row described
 proc gigota::datasheet::check_covered {data} {
     variable covered
     dict for {configuration names} $covered {
-        set report [dict get [Record $data signoff/${configuration}_report] report]
-        foreach figure [dict keys [dict get $report figures] spec.*] {
+        foreach figure [dict keys [dict get [Report $data $configuration] figures] spec.*] {
             if {[string range $figure 5 end] ni $names} {
                 error "sign-off row [string range $figure 5 end] of $configuration has no description in the template"
             }
         }
     }
-}
-
-# the netlist of a sign-off run, from the layouts among its inputs
-proc gigota::datasheet::signoff_netlist {data configuration} {
-    set inputs [dict keys [dict get [Record $data signoff/${configuration}_report] report inputs]]
-    if {"build/layout/gigota.gds" in $inputs} {
-        return "extracted macro"
-    }
-    return [expr {"build/layout/gigota_core.gds" in $inputs ? "extracted core" : "schematic"}]
 }
 
 # -----------------------------------------------------------------------------
@@ -467,7 +445,7 @@ proc gigota::datasheet::escape {text} {
 }
 
 # a list-table, its cells escaped unless RAW
-proc gigota::datasheet::table {heading rows {raw 0}} {
+proc gigota::datasheet::list_table {heading rows {raw 0}} {
     set lines [list ".. list-table::" "   :header-rows: 1" ""]
     foreach row [linsert $rows 0 $heading] {
         set marker "*"
@@ -482,64 +460,46 @@ proc gigota::datasheet::table {heading rows {raw 0}} {
     return [join $lines \n]
 }
 
-proc gigota::datasheet::wrap {words indent} {
-    set lines {}
+proc gigota::datasheet::wrap {lines indent} {
+    set result {}
     set line ""
-    foreach word $words {
+    foreach word [regexp -all -inline {\S+} [join $lines]] {
         if {$line ne "" && [string length "$line $word"] > 78} {
-            lappend lines $indent$line
+            lappend result $indent$line
             set line $word
         } else {
             set line [string trimleft "$line $word"]
         }
     }
-    return [lappend lines $indent$line]
+    return [lappend result $indent$line]
 }
 
 # -----------------------------------------------------------------------------
 # Template
 # -----------------------------------------------------------------------------
-# The template is reStructuredText with a few additions. {{NAME ARGUMENTS}}
-# is filled by the procedure NAME in gigota::datasheet::fill. Lines between
-# ".. if:: TEST", ".. else::" and ".. endif::" are kept or dropped. Three
-# blocks take indented lines: ".. rows:: CONFIGURATION" names sign-off rows
-# with their descriptions, ".. pipe-table::" holds cells between "|", and
-# ".. plot:: NAME SIZE" holds the gnuplot script of datasheet/NAME.png.
+# {{NAME ARGUMENTS}} is filled by the procedure NAME in fill, and
+# ".. if:: NAME ARGUMENTS" keeps its lines when that fills to neither "" nor
+# 0. The paragraph after ".. rows:: CONFIGURATION" names sign-off rows, the
+# one after ".. pipe-table::" holds cells between "|", and the one after
+# ".. plot:: NAME SIZE" is the gnuplot script of datasheet/NAME.png.
 
-proc gigota::datasheet::Test {data test} {
-    variable root
-    lassign $test kind name
-    switch -- $kind {
-        recorded { return [dict exists $data records $name] }
-        picture  { return [file isfile [file join $root doc $name]] }
-        flagged  { return [expr {[fill::flagged $data $name] ne ""}] }
-        mixed {
-            set labels [lsort -unique [lmap row [dict get [Record $data signoff/${name}_values] rows] {
-                dict get $row netlist
-            }]]
-            return [expr {$labels eq "schematic" && [signoff_netlist $data $name] ne "schematic"}]
-        }
-    }
-    error "the template's test '$test' is unknown"
-}
-
+# The stack holds one flag per open if, and a line is kept when all are set.
 proc gigota::datasheet::Conditions {data lines} {
     set kept {}
     set stack {}
     foreach line $lines {
-        set live [expr {![llength $stack] || [lindex $stack end 1]}]
-        if {[regexp {^\.\. if:: (.+)$} $line -> test]} {
-            lappend stack [list $live [expr {$live && [Test $data $test]}]]
-        } elseif {$line in {".. else::" ".. endif::"}} {
-            if {![llength $stack]} {
-                error "the template has '$line' outside an if"
+        set live [expr {0 ni $stack}]
+        if {[regexp {^\.\. if:: (\S+)(.*)$} $line -> name arguments]} {
+            if {[info commands fill::$name] eq ""} {
+                error "the template's test '$name$arguments' is unknown"
             }
-            lassign [lindex $stack end] parent taken
-            if {$line eq ".. endif::"} {
-                set stack [lrange $stack 0 end-1]
-            } else {
-                lset stack end [list $parent [expr {$parent && !$taken}]]
-            }
+            lappend stack [expr {$live && [fill::$name $data {*}$arguments] ni {"" 0}}]
+        } elseif {$line in {".. else::" ".. endif::"} && ![llength $stack]} {
+            error "the template has '$line' outside an if"
+        } elseif {$line eq ".. else::"} {
+            lset stack end [expr {![lindex $stack end]}]
+        } elseif {$line eq ".. endif::"} {
+            set stack [lrange $stack 0 end-1]
         } elseif {$live} {
             lappend kept $line
         }
@@ -566,110 +526,81 @@ proc gigota::datasheet::Fill {data text} {
     return $result$text
 }
 
-# The rows, pipe-table and plot blocks. A plot block is taken out of the
-# text and kept as a gnuplot script, its indent removed.
-proc gigota::datasheet::Blocks {data lines} {
-    variable scripts
-    set result {}
-    for {set index 0} {$index < [llength $lines]} {incr index} {
-        if {![regexp {^\.\. (rows|pipe-table|plot)::\s*(.*)$} [lindex $lines $index] -> kind argument]} {
-            lappend result [lindex $lines $index]
-            continue
-        }
-        set body {}
-        while {[string match "   *" [lindex $lines $index+1]]
-                || (![llength $body] && [string trim [lindex $lines $index+1]] eq "" && $index + 1 < [llength $lines])} {
-            if {[string trim [lindex $lines [incr index]]] ne ""} {
-                lappend body [string range [lindex $lines $index] 3 end]
-            }
-        }
-        switch -- $kind {
-            rows {
-                set named [concat {*}[lmap entry $body {
-                    list [lindex $entry 0] [string trim [regsub {^\s*\S+} $entry ""]]
-                }]]
-                lappend result {*}[split [row_table $data $argument $named] \n]
-            }
-            pipe-table {
-                set cells [lmap entry $body {lmap cell [split $entry |] {string trim $cell}}]
-                lappend result {*}[split [table [lindex $cells 0] [lrange $cells 1 end] 1] \n]
-            }
-            plot {
-                dict set scripts [lindex $argument 0] [list [lindex $argument 1] [join $body \n]]
-            }
-        }
-    }
-    return $result
-}
-
-# Paragraphs and figure captions are wrapped anew once their placeholders
-# are filled, and every other block stands as it is.
-proc gigota::datasheet::Reflow {lines} {
-    set result {}
-    set block {}
-    set previous ""
-    foreach line [concat $lines {""}] {
-        if {[string trim $line] ne ""} {
-            lappend block $line
-            continue
-        }
-        if {[llength $block]} {
-            set words [regexp -all -inline {\S+} [join $block " "]]
-            if {[regexp {^[A-Za-z0-9(`"]} [lindex $block 0]] && ![regexp -line {^[=~-]+$} [join $block \n]]} {
-                set block [wrap $words ""]
-            } elseif {[string match ".. figure::*" $previous] && [regexp {^   [A-Za-z]} [lindex $block 0]]} {
-                set block [wrap $words "   "]
-            }
-            lappend result {*}$block
-            set previous [lindex $block 0]
-            set block {}
-        }
-        lappend result $line
-    }
-    return [lrange $result 0 end-1]
-}
-
+# Paragraphs and captions are wrapped again once they are filled.
 proc gigota::datasheet::render {data template out} {
     variable covered
     variable scripts
     variable root
     set covered {}
     set scripts {}
-    if {![file isfile $template]} {
-        error "template $template is missing"
-    }
-    set channel [open $template]
-    set lines [split [read $channel] "\n"]
-    close $channel
 
     # the template's banner stays behind
+    set lines [split [Contents $template template] \n]
     while {[string match "..*" [lindex $lines 0]]} {
         set lines [lrange $lines 1 end]
     }
     set text [Fill $data [join [Conditions $data $lines] \n]]
-    set lines [Reflow [Blocks $data [split $text \n]]]
-    check_covered $data
 
-    # pictures other than the plots are committed in doc/
-    set result [list ".. Generated by make datasheet (tcl/datasheet.tcl) from" \
+    # paragraphs
+    set paragraphs {}
+    set paragraph {}
+    foreach line [linsert [split $text \n] end ""] {
+        if {[string trim $line] ne ""} {
+            lappend paragraph $line
+        } elseif {[llength $paragraph]} {
+            lappend paragraphs $paragraph
+            set paragraph {}
+        }
+    }
+
+    set result [list [list ".. Generated by make datasheet (tcl/datasheet.tcl) from" \
         "   doc/[file tail $template] and the recorded runs in runs/. Edit the" \
-        "   template or rerun the runs, not this file."]
-    foreach line $lines {
-        if {[regexp {^(\.\. (?:image|figure):: )(\S+)$} $line -> directive target]} {
+        "   template or rerun the runs, not this file."]]
+    set shown {}
+    set previous ""
+    for {set index 0} {$index < [llength $paragraphs]} {incr index} {
+        set paragraph [lindex $paragraphs $index]
+        set first [lindex $paragraph 0]
+        if {[regexp {^\.\. (rows|pipe-table|plot)::\s*(.*)$} $first -> kind argument]} {
+            set body [lmap line [lindex $paragraphs [incr index]] {string range $line 3 end}]
+            if {$kind eq "plot"} {
+                dict set scripts [lindex $argument 0] [list [lindex $argument 1] [join $body \n]]
+                continue
+            } elseif {$kind eq "rows"} {
+                set named [concat {*}[lmap entry $body {
+                    list [lindex $entry 0] [string trim [regsub {^\S+} $entry ""]]
+                }]]
+                set paragraph [split [row_table $data $argument $named] \n]
+            } else {
+                set cells [lmap entry $body {lmap cell [split $entry |] {string trim $cell}}]
+                set paragraph [split [list_table [lindex $cells 0] [lrange $cells 1 end] 1] \n]
+            }
+        } elseif {[regexp {^[A-Za-z0-9(`"]} $first] && ![regexp -line {^[=~-]+$} [join $paragraph \n]]} {
+            set paragraph [wrap $paragraph ""]
+        } elseif {[string match ".. figure::*" $previous] && [regexp {^   [A-Za-z]} $first]} {
+            set paragraph [wrap $paragraph "   "]
+        } elseif {[regexp {^(\.\. (?:image|figure):: )(\S+)$} $first -> directive target]} {
+
+            # pictures other than the plots are committed in doc/
             if {[regexp {^datasheet/(\w+)\.png$} $target -> plot]} {
-                if {![dict exists $scripts $plot]} {
-                    error "the template shows $target, which no plot block draws"
-                }
+                lappend shown $plot
             } elseif {![file isfile [file join $root doc $target]]} {
                 error "the picture [file join $root doc $target] is missing (make picture)"
             } elseif {$out ne [file join $root doc]} {
-                set line $directive[file join $root doc $target]
+                lset paragraph 0 $directive[file join $root doc $target]
             }
         }
-        lappend result $line
+        lappend result $paragraph
+        set previous $first
     }
-    regsub -all {\n\n\n+} [string trimright [join $result \n]] "\n\n" text
-    return $text\n
+
+    check_covered $data
+    foreach plot $shown {
+        if {![dict exists $scripts $plot]} {
+            error "the template shows datasheet/$plot.png, which no plot block draws"
+        }
+    }
+    return [join [lmap paragraph $result {join $paragraph \n}] \n\n]\n
 }
 
 # -----------------------------------------------------------------------------
@@ -678,7 +609,7 @@ proc gigota::datasheet::render {data template out} {
 
 proc gigota::datasheet::fill::path {data name} {
     set runs [file normalize [dict get $data runs]]
-    set path [file normalize [dict get [gigota::datasheet::Record $data $name] path]]
+    set path [file normalize [dict get [Record $data $name] path]]
     return "runs/[string range $path [string length $runs]+1 end]"
 }
 
@@ -688,22 +619,34 @@ proc gigota::datasheet::fill::run {data name} {
 }
 
 proc gigota::datasheet::fill::field {data name key} {
-    gigota::datasheet::provenance [gigota::datasheet::Record $data $name] $key
+    provenance [Record $data $name] $key
 }
 
-proc gigota::datasheet::fill::transistors {data name} {
-    gigota::datasheet::transistors [gigota::datasheet::Record $data $name]
+proc gigota::datasheet::fill::recorded {data name} {
+    dict exists $data records $name
 }
 
+# A sign-off run names its netlist by the layouts among its inputs.
 proc gigota::datasheet::fill::netlist {data name} {
     if {[regexp {^signoff/(\w+)_(values|report)$} $name -> configuration]} {
-        return [gigota::datasheet::signoff_netlist $data $configuration]
+        set inputs [dict keys [dict get [Report $data $configuration] inputs]]
+        if {"build/layout/gigota.gds" in $inputs} {
+            return "extracted macro"
+        }
+        return [expr {"build/layout/gigota_core.gds" in $inputs ? "extracted core" : "schematic"}]
     }
     set text [field $data $name netlist]
     if {[string match -nocase *extracted* $text]} {
         return "extracted core"
     }
     return [expr {[string match -nocase *schematic* $text] ? "schematic" : $text}]
+}
+
+# Sign-off labels a table "schematic" when only the core in it is extracted.
+proc gigota::datasheet::fill::mixed {data configuration} {
+    set rows [Select $data signoff/${configuration}_values {}]
+    set labels [lsort -unique [lmap row $rows {dict get $row netlist}]]
+    expr {$labels eq "schematic" && [netlist $data signoff/${configuration}_values] ne "schematic"}
 }
 
 # A record of transistors against the model names both netlists.
@@ -714,74 +657,49 @@ proc gigota::datasheet::fill::runs {data} {
         set netlist {}
         foreach key {transistors model} {
             if {[dict exists $provenance $key]} {
-                lappend netlist "$key: [join [dict get $provenance $key] { }]"
+                lappend netlist "$key: [join [dict get $provenance $key]]"
             }
         }
         foreach key {source netlist} {
             if {[dict exists $provenance $key]} {
-                set netlist [list [join [dict get $provenance $key] " "]]
+                set netlist [list [join [dict get $provenance $key]]]
             }
         }
-        lappend rows [list [path $data $name] {*}[lmap key {command commit date} {
-            join [gigota::datasheet::Get $provenance $key] " "
-        }] [join $netlist ". "]]
+        set stamp [lmap key {command commit date} {join [Get $provenance $key]}]
+        lappend rows [list [path $data $name] {*}$stamp [join $netlist ". "]]
     }
-    gigota::datasheet::table {Run Command Commit Date Netlist} $rows
+    list_table {Run Command Commit Date Netlist} $rows
 }
 
-# rows of a record whose columns match every NAME=VALUE filter
-proc gigota::datasheet::fill::Select {data name filters} {
-    set rows [dict get [gigota::datasheet::Record $data $name] rows]
-    foreach filter $filters {
-        lassign [split $filter =] column value
-        set rows [lmap row $rows {
-            set field [dict get $row $column]
-            if {$field ne $value && !([string is double -strict $field] && [string is double -strict $value]
-                    && abs($field - $value) < 1e-9)} continue
-            set row
-        }]
-    }
-    if {![llength $rows]} {
-        error "no row of runs/$name matches '[join $filters { }]'"
-    }
-    return $rows
-}
-
-# Min | Typ | Max of COLUMN over the rows that the filters select, Typ at
-# tt or at a "typical:NAME=VALUE" filter. For a sign-off row it is the
-# mean over the samples.
+# Min | Typ | Max of COLUMN over the rows that the filters select, Typ at tt
+# or at a "typical:NAME=VALUE" filter. In a sign-off table COLUMN names a
+# row, whose Typ is the mean over its samples.
 proc gigota::datasheet::fill::spread {data name column args} {
     if {[string match signoff/* $name]} {
-        set numbers [lmap row [Select $data $name [list row=$column]] {dict get $row value}]
-        set typical [expr {[tcl::mathop::+ {*}$numbers] / double([llength $numbers])}]
+        set numbers [Numbers $data $name value [list row=$column]]
+        set typical [Mean $numbers]
     } else {
         set filters [lsearch -all -inline -not $args typical:*]
         set typical [string range [lsearch -inline $args typical:*] 8 end]
-        set numbers [lmap row [Select $data $name $filters] {dict get $row $column}]
-        set picked [Select $data $name [concat $filters [expr {$typical eq "" ? "corner=tt" : $typical}]]]
-        set typical [dict get [lindex $picked 0] $column]
+        set numbers [Numbers $data $name $column $filters]
+        lappend filters [expr {$typical eq "" ? "corner=tt" : $typical}]
+        set typical [lindex [Numbers $data $name $column $filters] 0]
     }
     set numbers [list [tcl::mathfunc::min {*}$numbers] $typical [tcl::mathfunc::max {*}$numbers]]
-    join [lmap value $numbers {gigota::datasheet::number $value}] " | "
+    join [lmap value $numbers {number $value}] " | "
 }
 
 proc gigota::datasheet::fill::value {data name column args} {
-    set rows [Select $data $name $args]
-    if {[llength $rows] != 1} {
-        error "[llength $rows] rows of runs/$name match '[join $args { }]', not 1"
+    set numbers [Numbers $data $name $column $args]
+    if {[llength $numbers] != 1} {
+        error "[llength $numbers] rows of runs/$name match '[join $args]', not 1"
     }
-    gigota::datasheet::number [dict get [lindex $rows 0] $column]
+    number [lindex $numbers 0]
 }
 
 proc gigota::datasheet::fill::range {data name column} {
-    set numbers [lmap row [Select $data $name {}] {dict get $row $column}]
-    return "[gigota::datasheet::Trim [tcl::mathfunc::min {*}$numbers]] to\
-        [gigota::datasheet::Trim [tcl::mathfunc::max {*}$numbers]]"
-}
-
-proc gigota::datasheet::fill::drift {data name} {
-    set points [lmap row [Select $data $name {}] {list [dict get $row temp_c] [dict get $row gmt_ms]}]
-    format %.0f [gigota::characterise::drift $points]
+    set numbers [Numbers $data $name $column]
+    return "[Trim [tcl::mathfunc::min {*}$numbers]] to [Trim [tcl::mathfunc::max {*}$numbers]]"
 }
 
 proc gigota::datasheet::fill::count {data name row} {
@@ -789,57 +707,62 @@ proc gigota::datasheet::fill::count {data name row} {
 }
 
 proc gigota::datasheet::fill::sigma {data name row} {
-    set numbers [lmap entry [Select $data $name [list row=$row]] {dict get $entry value}]
+    set numbers [Numbers $data $name value [list row=$row]]
     if {[llength $numbers] < 2} {
         error "runs/$name holds [llength $numbers] $row values, at least 2 needed"
     }
-    set mean [expr {[tcl::mathop::+ {*}$numbers] / double([llength $numbers])}]
-    set squares [tcl::mathop::+ {*}[lmap value $numbers {expr {($value - $mean) ** 2}}]]
-    gigota::datasheet::number [expr {sqrt($squares / ([llength $numbers] - 1))}]
+    set mean [Mean $numbers]
+    set squares [lmap value $numbers {expr {($value - $mean) ** 2}}]
+    number [expr {sqrt([tcl::mathop::+ {*}$squares] / ([llength $numbers] - 1))}]
 }
 
-# the row whose COLUMN is largest in magnitude, the first of equals
-proc gigota::datasheet::fill::Worst {data name column} {
+proc gigota::datasheet::fill::drift {data name} {
+    set points [lmap temp [Numbers $data $name temp_c] gm [Numbers $data $name gmt_ms] {list $temp $gm}]
+    format %.0f [gigota::characterise::drift $points]
+}
+
+# COLUMN's value largest in magnitude, the first of equals, or with more
+# columns named, their values in its row
+proc gigota::datasheet::fill::worst {data name column args} {
     set worst {}
-    foreach row [Select $data $name {}] {
-        if {![llength $worst] || abs([dict get $row $column]) > abs([dict get $worst $column])} {
+    foreach row [Select $data $name {}] value [Numbers $data $name $column] {
+        if {![llength $worst] || abs($value) > abs([dict get $worst $column])} {
             set worst $row
         }
     }
-    return $worst
-}
-
-proc gigota::datasheet::fill::worst {data name column} {
-    gigota::datasheet::number [dict get [Worst $data $name $column] $column]
-}
-
-proc gigota::datasheet::fill::worst-place {data name column} {
-    set row [Worst $data $name $column]
-    return "[dict get $row corner], [gigota::datasheet::Trim [dict get $row ibe_ua]]"
+    if {![llength $args]} {
+        return [number [dict get $worst $column]]
+    }
+    join [lmap key $args {
+        if {[IsNumber [dict get $worst $key]]} {
+            Trim [dict get $worst $key]
+        } else {
+            dict get $worst $key
+        }
+    }] ", "
 }
 
 # one column across against another
 proc gigota::datasheet::fill::across {data name across label column title} {
-    set rows [Select $data $name {}]
-    gigota::datasheet::table [linsert [lmap row $rows {gigota::datasheet::Trim [dict get $row $across]}] 0 $label] \
-        [list [linsert [lmap row $rows {gigota::datasheet::number [dict get $row $column]}] 0 $title]]
+    set heading [lmap value [Numbers $data $name $across] {Trim $value}]
+    set values [lmap value [Numbers $data $name $column] {number $value}]
+    list_table [linsert $heading 0 $label] [list [linsert $values 0 $title]]
 }
 
 # COLUMN HEADING pairs down, words and whole numbers as they stand and
 # other numbers with four digits
 proc gigota::datasheet::fill::table {data name args} {
     set rows [Select $data $name {}]
-    set columns [dict keys $args]
-    set whole [lmap column $columns {
-        expr {[lsearch -not [lmap row $rows {string is wideinteger [dict get $row $column]}] 1] < 0
-            || ![string is double -strict [dict get [lindex $rows 0] $column]]}
+    set plain [lmap column [dict keys $args] {
+        expr {![string is double -strict [dict get [lindex $rows 0] $column]]
+            || [lsearch -not [lmap row $rows {string is wideinteger [dict get $row $column]}] 1] < 0}
     }]
-    gigota::datasheet::table [dict values $args] [lmap row $rows {
-        lmap column $columns plain $whole {
-            if {$plain} {
+    list_table [dict values $args] [lmap row $rows {
+        lmap column [dict keys $args] whole $plain {
+            if {$whole} {
                 dict get $row $column
             } else {
-                gigota::datasheet::number [dict get $row $column]
+                number [dict get $row $column]
             }
         }
     }]
@@ -848,17 +771,14 @@ proc gigota::datasheet::fill::table {data name args} {
 # -3 dB frequency against the lowest frequency's magnitude, interpolated
 # in log frequency
 proc gigota::datasheet::fill::f3db {data name ibe} {
-    set points [lmap row [Select $data $name [list ibe_ua=$ibe]] {
-        list [dict get $row freq_hz] [dict get $row gmt_ms]
-    }]
-    set level [expr {[lindex $points 0 1] / sqrt(2)}]
-    foreach previous [lrange $points 0 end-1] point [lrange $points 1 end] {
-        lassign $previous f0 m0
-        lassign $point frequency magnitude
-        if {$magnitude < $level} {
-            set share [expr {($m0 - $level) / ($m0 - $magnitude)}]
-            set corner [expr {exp(log($f0) + $share * (log($frequency) - log($f0)))}]
-            return "[gigota::datasheet::number [expr {$corner / 1e6}]] MHz"
+    set frequencies [Numbers $data $name freq_hz [list ibe_ua=$ibe]]
+    set magnitudes [Numbers $data $name gmt_ms [list ibe_ua=$ibe]]
+    set level [expr {[lindex $magnitudes 0] / sqrt(2)}]
+    foreach f0 [lrange $frequencies 0 end-1] m0 [lrange $magnitudes 0 end-1] \
+            f1 [lrange $frequencies 1 end] m1 [lrange $magnitudes 1 end] {
+        if {$m1 < $level} {
+            set corner [expr {exp(log($f0) + ($m0 - $level) / ($m0 - $m1) * (log($f1) - log($f0)))}]
+            return "[number [expr {$corner / 1e6}]] MHz"
         }
     }
     return "beyond the sweep"
@@ -869,7 +789,7 @@ proc gigota::datasheet::fill::flagged {data name} {
     foreach row [Select $data $name {}] {
         if {[dict get $row failure] ne "none"} {
             dict lappend flagged [list [dict get $row corner] [dict get $row failure]] \
-                [gigota::datasheet::Trim [dict get $row ibe_ua]]
+                [Trim [dict get $row ibe_ua]]
         }
     }
     join [lmap {key currents} $flagged {
@@ -877,25 +797,22 @@ proc gigota::datasheet::fill::flagged {data name} {
     }] ", "
 }
 
-proc gigota::datasheet::fill::Report {data configuration} {
-    dict get [gigota::datasheet::Record $data signoff/${configuration}_report] report
-}
-
-proc gigota::datasheet::fill::verdict {data configuration} {
-    dict get [Report $data $configuration] verdict
-}
-
-proc gigota::datasheet::fill::figure {data configuration name} {
-    if {![dict exists [Report $data $configuration] figures $name]} {
-        error "runs/signoff/${configuration}_report.json has no figure $name"
+# a field of a sign-off report, a number with four digits
+proc gigota::datasheet::fill::report {data configuration args} {
+    set report [Report $data $configuration]
+    if {![dict exists $report {*}$args]} {
+        error "runs/signoff/${configuration}_report.json has no [join $args]"
     }
-    gigota::datasheet::number [dict get [Report $data $configuration] figures $name]
+    set value [dict get $report {*}$args]
+    if {[IsNumber $value]} {
+        return [number $value]
+    }
+    return $value
 }
 
 # the one limit of a row
 proc gigota::datasheet::fill::bound {data configuration row} {
-    set bounds [dict values [dict filter [gigota::datasheet::judgement \
-        [Report $data $configuration] $row] key min max]]
+    set bounds [dict values [dict filter [judgement [Report $data $configuration] $row] key min max]]
     if {[llength $bounds] != 1} {
         error "row $row of $configuration has [llength $bounds] limits, not 1"
     }
@@ -906,18 +823,15 @@ proc gigota::datasheet::fill::bound {data configuration row} {
 proc gigota::datasheet::fill::pins {data name} {
     set pins [dict create]
     foreach row [Select $data $name {}] {
-        set pin [dict get $row pin]
-        if {![dict exists $pins $pin]} {
-            dict set pins $pin [list [dict get $row direction] [dict get $row use] {} {}]
-        }
-        foreach index {2 3} words [list [dict get $row side] [dict get $row layer]] {
-            set have [lindex [dict get $pins $pin] $index]
-            dict set pins $pin [lreplace [dict get $pins $pin] $index $index \
-                [concat $have [lmap word $words {if {$word in $have} continue; set word}]]]
+        foreach key {direction use side layer} {
+            set have [Get $pins [dict get $row pin] $key]
+            if {[dict get $row $key] ni $have} {
+                dict set pins [dict get $row pin] $key [linsert $have end [dict get $row $key]]
+            }
         }
     }
-    gigota::datasheet::table {Pin Direction Use Side Layer} [lmap {pin entry} $pins {
-        list $pin [lindex $entry 0] [lindex $entry 1] [join [lindex $entry 2] ", "] [join [lindex $entry 3] ", "]
+    list_table {Pin Direction Use Side Layer} [lmap {pin fields} $pins {
+        list $pin {*}[lmap key {direction use side layer} {join [dict get $fields $key] ", "}]
     }]
 }
 
@@ -941,17 +855,19 @@ proc gigota::datasheet::fill::checks {data} {
             lappend rows [list $configuration $check [dict get $entry status] $result]
         }
     }
-    gigota::datasheet::table {Configuration Check Status Result} $rows
+    list_table {Configuration Check Status Result} $rows
 }
 
-# Documents named by file in a reason are cited by title.
+# Documents in doc/ named in a reason are cited by their titles.
 proc gigota::datasheet::fill::pending {data} {
-    gigota::datasheet::table {Item Reason} [lmap {key reason} [dict get $data pending] {
-        set reason [gigota::datasheet::escape $reason]
-        dict for {file title} [dict get $data titles] {
-            set reason [string map [list $file "*$title*"] $reason]
+    set titles {}
+    foreach path [glob -nocomplain -directory [file join $gigota::datasheet::root doc] *.rst] {
+        if {[regexp -line {^[A-Za-z].*$} [Contents $path] title]} {
+            lappend titles doc/[file tail $path] "*[string trim $title]*"
         }
-        list [gigota::datasheet::escape $key] $reason
+    }
+    list_table {Item Reason} [lmap {name reason} [dict get $data pending] {
+        list [escape $name] [string map $titles [escape $reason]]
     }] 1
 }
 
@@ -967,8 +883,8 @@ proc gigota::datasheet::fill::data {data block name args} {
     set columns [lsearch -all -inline -not $args *=*]
     set lines [list "\$$block << EOD"]
     foreach row [Select $data $name $filters] {
-        if {[gigota::datasheet::IsNumber [dict get $row [lindex $columns end]]]} {
-            lappend lines [join [lmap column $columns {dict get $row $column}] " "]
+        if {[IsNumber [dict get $row [lindex $columns end]]]} {
+            lappend lines [join [lmap column $columns {dict get $row $column}]]
         }
     }
     join [lappend lines EOD] "\n   "
@@ -997,13 +913,13 @@ proc gigota::datasheet::draw {scripts folder} {
 
 proc gigota::datasheet::main {arguments} {
     variable root
+    variable scripts
     set settings [gigota::options::parse [dict create --runs [file join $root runs] \
         --out [file join $root doc] --template [file join $root doc datasheet_template.rst]] \
         $arguments "usage: tclsh tcl/datasheet.tcl ?--runs DIR? ?--out DIR? ?--template FILE?"]
     set out [file normalize [dict get $settings --out]]
     set data [collect [file normalize [dict get $settings --runs]]]
     set text [render $data [file normalize [dict get $settings --template]] $out]
-    variable scripts
 
     # the pictures and the text replace the old ones together
     set images [file join $out datasheet]

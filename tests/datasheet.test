@@ -116,7 +116,7 @@ test datasheet-1.8 {a failed sweep point may hold nan, and "written by" names th
     set run [gigota::datasheet::read_sweep $sweepPath]
     list [lmap row [dict get $run rows] {dict get $row gmt_transistors_ms}] \
         [dict get $run provenance commit] [dict get $run provenance date] \
-        [gigota::datasheet::transistors $run]
+        [gigota::datasheet::provenance $run transistors]
 } -result {{0.092 nan 0.131} abc1234 2026-01-01 {whole macro with the core extracted by make pex}}
 
 test datasheet-1.9 {an unknown corner fails} -body {
@@ -135,6 +135,22 @@ test datasheet-1.11 {a commit file holds key: value lines and nothing else} -bod
         [catch {gigota::datasheet::read_run [spill bad_commit.txt "commit: x\nno colon here\n"] {}} message] \
         $message
 } -match glob -result {abc1234 1 {*bad_commit.txt line 2: cannot read 'no colon here'}}
+
+test datasheet-1.12 {a pending list gives each item's reason, and an item without one fails} -body {
+    set good [gigota::datasheet::read_pending [spill pending "# kept\nslow_gain   A0 is low at ss\n\n"]]
+    list $good \
+        [catch {gigota::datasheet::read_pending [spill pending_bare "slow_gain   \n"]} one] $one \
+        [catch {gigota::datasheet::read_pending [file join $scratch no_such_pending]} two] $two
+} -match glob -result {{slow_gain {A0 is low at ss}} 1 {*pending_bare: 'slow_gain   ' has no reason} 1 {pending list */no_such_pending is missing}}
+
+test datasheet-1.13 {a column's numbers under a filter, and a column without numbers fails} -body {
+    record mixed.csv corner,ibe_ua,a0_db,note {tt,10,37.3,a slow,10,36.2,b tt,100,46.8,c}
+    set run [gigota::datasheet::read_run [file join $scratch mixed.csv] {corner corner ibe_ua number a0_db number}]
+    set data [dict create runs $scratch records [dict create mixed $run]]
+    list [gigota::datasheet::Numbers $data mixed a0_db {ibe_ua=10}] \
+        [catch {gigota::datasheet::Numbers $data mixed note} one] $one \
+        [catch {gigota::datasheet::Numbers $data mixed gain} two] $two
+} -result {{37.3 36.2} 1 {runs/mixed line 3: note is 'a', not a number} 1 {runs/mixed line 3: gain is '', not a number}}
 
 # -----------------------------------------------------------------------------
 # Sign-off reports
@@ -274,7 +290,7 @@ test datasheet-5.2 {the worst error is the largest in magnitude, in either order
             {corner corner ibe_ua number err_pct number}]
         set data [dict create runs $scratch records [dict create check $run]]
         list [gigota::datasheet::fill::worst $data check err_pct] \
-            [gigota::datasheet::fill::worst-place $data check err_pct]
+            [gigota::datasheet::fill::worst $data check err_pct corner ibe_ua]
     }
 } -result {{-1.900 {fast, 50}} {-1.900 {fast, 50}}}
 
@@ -311,6 +327,25 @@ test datasheet-5.8 {an unknown placeholder and a row that matches nothing fail} 
     list [catch {gigota::datasheet::Fill [small] "a {{nothing here}} b"} one] $one \
         [catch {gigota::datasheet::Fill [small] "{{value sweep-ibe gmt_ms ibe_ua=99}}"} two] $two
 } -result {1 {the template's placeholder {{nothing here}} is unknown} 1 {{{value sweep-ibe gmt_ms ibe_ua=99}}: no row of runs/sweep-ibe matches 'ibe_ua=99'}}
+
+test datasheet-5.9 {the worst of a column that is not all numbers fails} -body {
+    set run [gigota::datasheet::read_run [record garbled.csv corner,ibe_ua,err_pct {tt,25,0.5 fast,50,n/a}] \
+        {corner corner ibe_ua number err_pct any}]
+    set data [dict create runs $scratch records [dict create check $run]]
+    gigota::datasheet::fill::worst $data check err_pct corner ibe_ua
+} -returnCodes error -result {runs/check line 4: err_pct is 'n/a', not a number}
+
+test datasheet-5.10 {a report field: a word, a number with four digits, and a missing one} -body {
+    list [gigota::datasheet::fill::report [small] gigota verdict] \
+        [gigota::datasheet::fill::report [small] gigota figures gigota.area_um2] \
+        [catch {gigota::datasheet::fill::report [small] gigota figures spec.thd} message] $message
+} -result {FAIL 24231 1 {runs/signoff/gigota_report.json has no figures spec.thd}}
+
+test datasheet-5.11 {sign-off's "schematic" label over an extracted core is told apart} -body {
+    list [gigota::datasheet::fill::mixed [small] gigota] \
+        [gigota::datasheet::fill::netlist [small] signoff/gigota_values] \
+        [gigota::datasheet::Conditions [small] {{.. if:: mixed gigota} a {.. else::} b {.. endif::}}]
+} -result {1 {extracted core} a}
 
 # -----------------------------------------------------------------------------
 # Template
