@@ -178,16 +178,21 @@ foreach name {IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0} {
 # Pins and net labels
 # =============================================================================
 
+# The supplies are labelled over their whole straps, so that the LEF pin is
+# the strap and not only the piece under the label.
 set index 1
 foreach name {INP INN OUTP OUTN VCM IBE IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS} {
     switch -- $name {
-        INP - INN - VCM - IBE { set at [list m4 1.0 $track($name)] }
-        OUTP - OUTN           { set at [list m4 [expr {$width - 1.0}] $track($name)] }
-        VDD                   { set at [list m4 2.0 [expr {$height - $strap / 2}]] }
-        VSS                   { set at [list m4 2.0 [expr {$strap / 2}]] }
-        default               { set at [list m3 [lindex [pin gigota_trim $name] 0] 1.0] }
+        INP - INN - VCM - IBE { tag $name m4 1.0 $track($name) $index }
+        OUTP - OUTN           { tag $name m4 [expr {$width - 1.0}] $track($name) $index }
+        VDD - VSS {
+            set y [expr {$name eq "VDD" ? $height - $strap : 0}]
+            box values 0 [on_grid $y]um [on_grid $width]um [on_grid [expr {$y + $strap}]]um
+            label $name c m4
+            port make $index
+        }
+        default { tag $name m3 [lindex [pin gigota_trim $name] 0] 1.0 $index }
     }
-    tag $name {*}$at $index
     incr index
 }
 foreach net {nref tailg pload nbias tail2} {
