@@ -178,10 +178,12 @@ foreach name {IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0} {
 # Pins and net labels
 # =============================================================================
 
-# The supplies are labelled over their whole straps, so that the LEF pin is
-# the strap and not only the piece under the label.
-set index 1
-foreach name {INP INN OUTP OUTN VCM IBE IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS} {
+# The supplies are labelled over their whole straps, so that their LEF pins
+# are the straps. They are labelled first, because the class and use of a
+# port go to every label under the box.
+set order {INP INN OUTP OUTN VCM IBE IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS}
+foreach name [concat {VDD VSS} [lrange $order 0 end-2]] {
+    set index [expr {[lsearch $order $name] + 1}]
     switch -- $name {
         INP - INN - VCM - IBE { tag $name m4 1.0 $track($name) $index }
         OUTP - OUTN           { tag $name m4 [expr {$width - 1.0}] $track($name) $index }
@@ -193,7 +195,12 @@ foreach name {INP INN OUTP OUTN VCM IBE IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD V
         }
         default { tag $name m3 [lindex [pin gigota_trim $name] 0] 1.0 $index }
     }
-    incr index
+    switch -- $name {
+        OUTP - OUTN { port class output; port use signal }
+        VDD         { port class inout;  port use power }
+        VSS         { port class inout;  port use ground }
+        default     { port class input;  port use signal }
+    }
 }
 foreach net {nref tailg pload nbias tail2} {
     tag $net m4 $middle($net) $track($net)

@@ -631,13 +631,26 @@ proc gigota::datasheet::fill::netlist {data name} {
     if {[regexp {^signoff/(\w+)_(values|report)$} $name -> configuration]} {
         set inputs [dict keys [dict get [Report $data $configuration] inputs]]
         if {"build/layout/gigota.gds" in $inputs} {
-            return "extracted macro"
+            return "macro extracted flat"
         }
-        return [expr {"build/layout/gigota_core.gds" in $inputs ? "extracted core" : "schematic"}]
+        set drawn {}
+        foreach {cell label} {gigota_core core gigota_bias "bias cell" gigota_trim "trim array"} {
+            if {"build/layout/$cell.gds" in $inputs} {
+                lappend drawn $label
+            }
+        }
+        switch -- [llength $drawn] {
+            0 { return schematic }
+            3 { return "extracted layout" }
+        }
+        return "extracted [join $drawn { and }]"
     }
     set text [field $data $name netlist]
     if {[string match -nocase *extracted* $text]} {
-        return "extracted core"
+        if {[string match -nocase *schematic* $text]} {
+            return "extracted core"
+        }
+        return "extracted layout"
     }
     return [expr {[string match -nocase *schematic* $text] ? "schematic" : $text}]
 }
