@@ -130,8 +130,8 @@ foreach net $tracks {
 # Supplies
 # =============================================================================
 
-# VSS: the west spine from the bottom strap to the core, with the bias and
-# trim arrays' left pads
+# VSS: the west spine from the bottom strap to the core, with the bias
+# cell's and the trim array's left pads
 set vss_core [pin gigota_core VSS]
 set top_vss [lindex $vss_core 1]
 route $x_west [expr {$strap / 2}] $x_west $top_vss
@@ -155,10 +155,12 @@ route $x $y $x [expr {$height - $strap / 2}]
 # CM loop seams
 # =============================================================================
 
-lassign [pin gigota_core LCMS] xs ys
-lassign [pin gigota_core LCMG] xg yg
-route $xs $ys $xs $yg $xg $yg
-route {*}[pin gigota_core CMS] {*}[pin gigota_core CMG]
+lassign [pin gigota_core LCMS] x_lcms y_lcms
+lassign [pin gigota_core LCMG] x_lcmg y_lcmg
+route $x_lcms $y_lcms $x_lcms $y_lcmg $x_lcmg $y_lcmg
+lassign [pin gigota_core CMS] x_cms y_cms
+lassign [pin gigota_core CMG] x_cmg y_cmg
+route $x_cms $y_cms $x_cmg $y_cmg
 
 # =============================================================================
 # Trim pins on the bottom edge
@@ -205,7 +207,7 @@ foreach name [concat {VDD VSS} [lrange $order 0 end-2]] {
 foreach net {nref tailg pload nbias tail2} {
     tag $net m4 $middle($net) $track($net)
 }
-tag lcm m5 $xs [expr {($ys + $yg) / 2}]
-tag cm  m5 [lindex [pin gigota_core CMS] 0] [expr {([lindex [pin gigota_core CMS] 1] + [lindex [pin gigota_core CMG] 1]) / 2}]
+tag lcm m5 $x_lcms [expr {($y_lcms + $y_lcmg) / 2}]
+tag cm  m5 $x_cms  [expr {($y_cms + $y_cmg) / 2}]
 
 finish lef
