@@ -121,6 +121,24 @@ proc gigota::lef::read {path {macro ""}} {
     return [lindex $macros 0]
 }
 
+# Whether the tokens at INDEX close the block KIND NAME with "END NAME", in
+# which case INDEX passes them; a file that ends first, or another END name,
+# fails.
+proc gigota::lef::Closed {tokens indexVar path kind name} {
+    upvar 1 $indexVar index
+    if {$index >= [llength $tokens]} {
+        error "$path ends inside $kind $name"
+    }
+    if {[lindex $tokens $index] ne "END"} {
+        return 0
+    }
+    if {[lindex $tokens $index+1] ne $name} {
+        error "$path: $kind $name is closed by END [lindex $tokens $index+1]"
+    }
+    incr index 2
+    return 1
+}
+
 proc gigota::lef::Macro {tokens indexVar path} {
     upvar 1 $indexVar index
     set name [lindex $tokens $index]
@@ -129,18 +147,8 @@ proc gigota::lef::Macro {tokens indexVar path} {
     set size {}
     set pins {}
     set placed {}
-    while 1 {
-        if {$index >= [llength $tokens]} {
-            error "$path ends inside MACRO $name"
-        }
+    while {![Closed $tokens index $path MACRO $name]} {
         set token [lindex $tokens $index]
-        if {$token eq "END"} {
-            if {[lindex $tokens $index+1] ne $name} {
-                error "$path: MACRO $name is closed by END [lindex $tokens $index+1]"
-            }
-            incr index 2
-            break
-        }
         if {$token eq "PIN"} {
             incr index
             lappend pins [Pin $tokens index $path]
@@ -198,19 +206,8 @@ proc gigota::lef::Pin {tokens indexVar path} {
     set name [lindex $tokens $index]
     incr index
     set pin [dict create name $name direction "" use "" rects {}]
-    while 1 {
-        if {$index >= [llength $tokens]} {
-            error "$path ends inside PIN $name"
-        }
-        set token [lindex $tokens $index]
-        if {$token eq "END"} {
-            if {[lindex $tokens $index+1] ne $name} {
-                error "$path: PIN $name is closed by END [lindex $tokens $index+1]"
-            }
-            incr index 2
-            break
-        }
-        if {$token eq "PORT"} {
+    while {![Closed $tokens index $path PIN $name]} {
+        if {[lindex $tokens $index] eq "PORT"} {
             incr index
             dict lappend pin rects {*}[Port $tokens index $path $name]
             continue
