@@ -5,10 +5,11 @@
 namespace eval gigota::commit {}
 
 # Returns the short hash of HEAD in the checkout at REPOSITORY, with
-# "+changes" appended when a tracked file differs from HEAD, so that a record
-# never names a commit whose sources it did not run. Untracked files (the
-# records themselves, build/) do not count. No git, or no checkout, is an
-# error: a record without its commit is not written.
+# "+changes" appended when a tracked source differs from HEAD, so that a record
+# never names a commit whose sources it did not run. Records and generated
+# documents (runs/, doc/) and untracked files (build/) are no sources of a
+# run and do not count. No git, or no checkout, is an error: a record
+# without its commit is not written.
 proc gigota::commit::stamp {repository} {
     if {[catch {
         set hash [exec git -C $repository rev-parse --short HEAD]
@@ -16,7 +17,8 @@ proc gigota::commit::stamp {repository} {
     } message]} {
         error "git gave no commit: $message"
     }
-    if {[string trim $edits] ne ""} {
+    set sources [lsearch -all -inline -not -regexp [split $edits "\n"] {^$|^.. (runs|doc)/}]
+    if {[llength $sources]} {
         append hash +changes
     }
     return $hash

@@ -216,20 +216,6 @@ proc gigota::record::spill {path lines} {
     close $channel
 }
 
-# Records and generated documents are no sources of a run, so changes to
-# them alone leave the commit unmarked.
-proc gigota::record::stamp {repository} {
-    set stamp [gigota::commit::stamp $repository]
-    if {[string match *+changes $stamp]} {
-        set edits [exec git -C $repository status --porcelain --untracked-files=no]
-        set sources [lsearch -all -inline -not -regexp [split $edits "\n"] {^.. (runs|doc)/}]
-        if {![llength $sources]} {
-            set stamp [string range $stamp 0 end-8]
-        }
-    }
-    return $stamp
-}
-
 proc gigota::record::main {arguments} {
     variable command
     global root
@@ -244,7 +230,7 @@ proc gigota::record::main {arguments} {
     if {[catch {exec git -C $from rev-parse --show-toplevel} repository]} {
         error "$from lies in no git repository: $repository"
     }
-    set commit [stamp $repository]
+    set commit [gigota::commit::stamp $repository]
     set format "%Y-%m-%d %H:%M UTC"
 
     # every configuration with a finished run, checked before anything is written

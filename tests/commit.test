@@ -47,7 +47,22 @@ test commit-1.3 {an edited tracked file marks the commit +changes} -body {
     expr {[gigota::commit::stamp $checkout] eq "$head+changes"}
 } -result 1
 
-test commit-1.4 {a folder that is no checkout stops the record} -body {
+test commit-1.4 {an edited record or document alone leaves the commit unmarked} -body {
+    spill [file join $checkout bench.sp] "* first\n"
+    file mkdir [file join $checkout runs] [file join $checkout doc]
+    spill [file join $checkout runs sweep.csv] "a\n"
+    spill [file join $checkout doc sheet.rst] "a\n"
+    git add runs/sweep.csv doc/sheet.rst
+    git commit -q -m records
+    set head [git rev-parse --short HEAD]
+    spill [file join $checkout runs sweep.csv] "b\n"
+    spill [file join $checkout doc sheet.rst] "b\n"
+    set records [gigota::commit::stamp $checkout]
+    spill [file join $checkout bench.sp] "* edited\n"
+    list [expr {$records eq $head}] [expr {[gigota::commit::stamp $checkout] eq "$head+changes"}]
+} -result {1 1}
+
+test commit-1.5 {a folder that is no checkout stops the record} -body {
     list [catch {gigota::commit::stamp [file join $scratch plain]} message] \
         [string match "git gave no commit: *" $message]
 } -result {1 1}
