@@ -198,10 +198,9 @@ in the design. The table keeps each finding with what covers it now.
 
 The drawn build was read again with the extracted core, a device bench and a
 trial of OTA2's length on a copy of the netlist, and the revised plan was read
-by a reviewer with no part in it. R22, R23 and R28 belong to the drawn macro
-(the bias and trim cells and the top cell drawn, with a LEF abstract and a
-datasheet writer that reads sign-off's report), which is later work: they
-are not covered yet, and are listed here so that they are not lost.
+by a reviewer with no part in it. R22, R23 and R28 were mended once the whole
+macro was drawn (the bias and trim cells and the top cell, with a LEF
+abstract, and a datasheet writer that reads sign-off's report).
 
 .. list-table::
    :header-rows: 1
@@ -246,14 +245,27 @@ are not covered yet, and are listed here so that they are not lost.
        README readers.
      - minor
      - A writer that reads sign-off's report.json and a prose template.
-     - not covered yet: later work on the drawn macro.
+     - make signoff-record keeps each configuration's report in
+       runs/signoff; tcl/datasheet.tcl reads it with tcllib's json package
+       and fills doc/datasheet_template.rst, with no TOML or README reader
+       (datasheet.test, lef.test). make datasheet gave the same figures and
+       plots before and after the rewrite, also on a clean clone. The writer
+       is 946 lines, down from 1,618 but over the 600 that the fix aimed at.
    * - R23
      - The bias and trim cells are not drawn, so gigota cannot be placed as
        a hard macro.
      - major
      - Draw both cells and the top cell, with pins on metal and a LEF
        abstract.
-     - not covered yet: later work on the drawn macro.
+     - layout/gigota_bias.tcl, gigota_trim.tcl and gigota.tcl; make layout
+       drc lvs pex on every cell. gigota_bias.toml (row tail_ratio),
+       gigota_trim.toml (rows ib2_code_12 and ib2_code_31, and the planted
+       layout fault trim_bit3_unit_on_bit2, which LVS catches) and
+       gigota_macro.toml (DRC, LVS, the lef check and row macro_gmt on the
+       whole macro extracted flat). Every row of gigota.toml simulates the
+       three leaves extracted, and its fault trim_pads_swapped is a slip in
+       the trim array's layout script. runs/trim_samples.txt on the extracted
+       array.
    * - R24
      - One trim array must serve every corner and sample at once, which the
        per-corner budget did not check.
@@ -291,7 +303,11 @@ are not covered yet, and are listed here so that they are not lost.
      - major
      - One hand-written gigota, with its estimate instances left out for
        the top cell's LVS, and estimates taken from its extraction.
-     - not covered yet: later work on the drawn macro.
+     - make netlist writes build/netlist/gigota.spice without the xw...
+       instances, which the LVS of gigota_macro.toml reads; wires.test holds
+       each estimate within 20 % or 1 fF of the top cell's flat extraction
+       less its leaves'; the cm and startup rows run on the three extracted
+       leaves with those estimates.
 
 4 Checked and found sound
 =========================

@@ -7,7 +7,8 @@ fix. Figures are from schematic netlists at the typical corner unless another
 corner or the extracted core is named. Sections 1.7 to 1.12 come from the
 repairs that followed the review of the first build, and sections 1.16 to
 1.20 and attempts 4 to 6 of section 2 from the redesign of OTA2 that
-followed the review of the drawn build.
+followed the review of the drawn build. Section 5 comes from drawing the bias
+cell, the trim array and the top cell.
 
 1 Circuit
 =========
@@ -541,3 +542,78 @@ macro, where OTA2's loop holds L 13 mV below VCM (fast corner, 25 uA). OTA2
 is now fitted first, and OTA1 and OTA3 are fitted with L at the common mode
 that OTA2's own loop gives at the untrimmed current.
 
+
+5 Drawn macro
+=============
+
+5.1 Resistor ends contacted twice
+---------------------------------
+
+The first drawings of the bias cell and the trim array placed their straight
+resistors with the procedure that the core uses for its snakes, which adds
+contacts and metal1 over the resistor's ends. A straight res_high_po drawn
+with snake 0 already carries both, so Magic found 98 errors in the bias cell
+and 22 in the trim array (contact spacing, and subcells that overlap without
+abutting). The procedure resistor in layout/draw.tcl now only places such a
+resistor and returns its ends.
+
+5.2 Multi-finger trim switches unreadable
+-----------------------------------------
+
+A probe before drawing showed that the kit's generator, for a W = 1, L = 0.15
+device with several fingers, staggers the gate contacts above and below the
+fingers, which the row procedure mos_row cannot read as one gate strip. Every
+switch of the trim array is drawn as its own one-finger cell, and each leg's
+switches stand in a group beside its cascode.
+
+5.3 A tail copy written with nf off by 0.8 % at the outer corners
+-----------------------------------------------------------------
+
+The first deck of the bias cell's own row wrote the copy of OTA1's tail as
+one device with nf = 11 and gave a tail ratio of 1.418 on the extracted cell
+at the slow corner and 10 uA, against 1.375 by W/L. At ss and ff the kit's
+models shift a device written with nf by up to 0.8 % in current against the
+same fingers written as separate devices, and Magic extracts every finger as
+its own device, so the cell's input mirror and the bench's copy moved apart.
+The deck now writes the copy as eleven single-finger devices, as the core and
+the cell extract. The schematic of the bias cell, where MBI is one device of
+eight fingers, keeps the same shift, which leaves its row 0.27 % inside the
+3 % limit at the fast corner and 10 uA; the extracted cell, which the row
+judges, keeps 1.7 %.
+
+5.4 A schematic fault that sign-off no longer simulates
+-------------------------------------------------------
+
+The planted circuit fault trim_bit2_on_trim1 was a patch to the trim cell's
+schematic. Once the trim array was drawn and listed with its layout in
+signoff/gigota.toml, every row simulates its extraction, so the patched
+schematic no longer reached any bench and the fault would have gone
+uncaught. It is replaced by trim_pads_swapped, a slip in the array's layout
+script that swaps the labels of the TRIM2 and TRIM1 pads, which the row
+trim_step_corners catches on the extracted array.
+
+5.5 Netlists that differed from one checkout to the next
+--------------------------------------------------------
+
+xschem writes the schematic's absolute path on the first line of each
+netlist, so a netlist made in another checkout of the same commit had another
+hash, and make signoff-record, which compares every input of a sign-off run
+with the tree, refused runs made in a second checkout. make netlist now drops
+that line.
+
+5.6 Negative wire capacitance from a hierarchical extraction
+------------------------------------------------------------
+
+The top cell's own wire loads were first taken from Magic's extraction of
+the top cell with its leaves kept as subcells. Its top-level capacitors are
+corrections to the leaves' own, and one of them read -170 fF on nref. The
+wire loads are now the capacitance of each net in the flat extraction of the
+top cell less that of the leaf ports that it joins (tcl/wires.tcl), which
+gives 2.2 to 26.6 fF.
+
+5.7 Figures that lost their trailing zeros
+------------------------------------------
+
+The rewritten datasheet writer first printed 0.07050 as 0.0705, because Tcl's
+conditional expression turns a formatted number back into a number. Every
+choice between formatted texts is now an if, not an expression.

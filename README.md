@@ -10,6 +10,12 @@ gmT = Gm1 Gm3 / Gm2. OTA1 runs from I_BE, OTA3 from 2 I_BE and OTA2 from a
 fixed current I_B2 that a 5-bit trim array sets, so gmT grows with I_BE and
 its slope is trimmed in production.
 
+gigota is drawn whole: the core, the bias cell and the trim array each have
+their own Magic script, and the top cell places them with every pin on
+metal3 or metal4 at its boundary and a LEF abstract for place and route. The
+macro is 307.86 x 271.735 um (83,656 um2), as its LEF and sign-off give it
+(runs/signoff/gigota_pins.csv and gigota_macro_report.json).
+
 gigota has no logic: the five trim bits are pins, driven to VDD or VSS by the
 user's own circuit, so there is no RTL, synthesis or OpenROAD flow. The only
 Verilog is the real-number model in model/, which runs in Icarus Verilog.
@@ -30,30 +36,39 @@ Verilog is the real-number model in model/, which runs in Icarus Verilog.
                    |  OTA2   |<- I_B2    |  CMFB   |<- VCM
                    | + L CM  |<- VCM     +---------+
                    +---------+
-   core (drawn): OTA1, OTA2 with its CM loop, OTA3, CMFB
+   core: OTA1, OTA2 with its CM loop, OTA3, CMFB
 ```
 
 ## 2 Pins
 
-The top cell `gigota` has the pins below, in this order.
+The top cell `gigota` has the pins below, in this order. Side and layer are
+those of its LEF abstract, as `make signoff-record` keeps them in
+runs/signoff/gigota_pins.csv. Every pin is at least 1.2 um wide.
 
-| Pin | Direction | Level | Function |
-|---|---|---|---|
-| INP, INN | input | VCM +/- 50 mV DC, 200 mVpp differential | differential input |
-| OUTP, OUTN | output | held at VCM by the CMFB | differential output current |
-| VCM | input | 1.2 V, gate load only | common-mode reference of both loops |
-| IBE | input | 10 to 100 uA into the pin, under 1 V | tuning current I_BE |
-| IREF | input | 10 uA into the pin, under 1 V | trim and amplifier reference |
-| TRIM4 .. TRIM0 | input | 0 or VDD | trim code, TRIM4 the MSB, untrimmed code 12 |
-| VDD, VSS | supply | 1.62 to 1.98 V, 0 V | supply |
+| Pin | Direction | Level | Side | Layer | Function |
+|---|---|---|---|---|---|
+| INP, INN | input | VCM +/- 50 mV DC, 200 mVpp differential | west | met4 | differential input |
+| OUTP, OUTN | output | held at VCM by the CMFB | east | met4 | differential output current |
+| VCM | input | 1.2 V, gate load only | west | met4 | common-mode reference of both loops |
+| IBE | input | 10 to 100 uA into the pin, under 1 V | west | met4 | tuning current I_BE |
+| IREF | input | 10 uA into the pin, under 1 V | south | met3 | trim and amplifier reference |
+| TRIM4 .. TRIM0 | input | 0 or VDD | south | met3 | trim code, TRIM4 the MSB, untrimmed code 12 |
+| VDD | supply | 1.62 to 1.98 V | north | met4 | supply, a strap along the whole top edge |
+| VSS | supply | 0 V | south | met4 | ground, a strap along the whole bottom edge |
+
+The LEF gives each pin its direction (INPUT, OUTPUT, or INOUT for the
+supplies) and use (SIGNAL, POWER, GROUND). The signal pins on the west and
+east edges are their whole metal4 channel tracks, and the trim pins metal3
+stubs from the bottom edge up to 5.3 um, under the VSS strap.
 
 ## 3 Cells
 
 Each leaf cell is an xschem schematic in xschem/, netlisted by `make
-netlist`. The core and top levels are hand-written SPICE in spice/. The core
-is also drawn, by one Magic script (layout/gigota_core.tcl), and every
-sign-off row simulates its extraction. The bias and trim cells stay
-schematic. The table lists the cells and their ports in subcircuit order.
+netlist`. The core and top levels are hand-written SPICE in spice/. The
+core, the bias cell and the trim array are drawn, each by one Magic script
+in layout/ that sources the shared drawing procedures of layout/draw.tcl,
+and every sign-off row simulates the three of them as extracted. The table
+lists the cells and their ports in subcircuit order.
 
 | Cell | Contents | Ports |
 |---|---|---|
@@ -61,18 +76,19 @@ schematic. The table lists the cells and their ports in subcircuit order.
 | gigota_ota2 | diode-connected pair (nfet_01v8_lvt 6.2/2.5 in two fingers a side), PMOS loads, 200 kOhm sense, CM amplifier of L (0.5/8 pair, 4/2 PMOS mirror) with 8 x 8 um Miller capacitors to the sense node | LP LN TAIL VCM LCMS LCMG NBIAS VDD VSS |
 | gigota_ota3 | pair of 5 units of 1.6/1 a side, drain cascodes on OTA1's NCAS, cascoded tail of 2 I_BE, 168/4 PMOS loads | LP LN OUTP OUTN TAILG TAILC NCAS PCMFB NBIAS VDD VSS |
 | gigota_cmfb | 2 MOhm sense, five-transistor error amplifier with Miller capacitors to the outputs | OUTP OUTN VCM CMS CMG PCMFB NBIAS VDD VSS |
-| gigota_bias | IBE input with self-biased cascode mirror, PMOS load bias, amplifier bias from NREF | IBE NREF TAILG PLOAD NBIAS VDD VSS |
-| gigota_trim | IREF input of 6 units (exports NREF), base leg of 34 units and binary legs of 1 to 16 units with switches, each unit a cascoded 8/16 mirror device of 1.667 uA | IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TAIL NREF VDD VSS |
-| gigota_core | ota1, ota2, ota3 and cmfb, drawn | INP INN OUTP OUTN VCM TAILG TAILC PLOAD NBIAS TAIL2 LCMS LCMG CMS CMG VDD VSS |
-| gigota_open | core, bias and trim with both CM loops open at the core's seam pins, and estimated wire loads on the bias lines | the pins of section 2 before VDD, then LCMS LCMG CMS CMG VDD VSS |
-| gigota | gigota_open with LCMS joined to LCMG and CMS to CMG | the pins of section 2 |
+| gigota_bias | IBE input with self-biased cascode mirror, PMOS load bias, amplifier bias from NREF; drawn | IBE NREF TAILG PLOAD NBIAS VDD VSS |
+| gigota_trim | IREF input of 6 units (exports NREF), base leg of 34 units and binary legs of 1 to 16 units with switches, each unit a cascoded 8/16 mirror device of 1.667 uA; drawn | IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TAIL NREF VDD VSS |
+| gigota_core | ota1, ota2, ota3 and cmfb; drawn | INP INN OUTP OUTN VCM TAILG TAILC PLOAD NBIAS TAIL2 LCMS LCMG CMS CMG VDD VSS |
+| gigota_open | core, bias and trim with both CM loops open at the core's seam pins, and the top cell's wire loads | the pins of section 2 before VDD, then LCMS LCMG CMS CMG VDD VSS |
+| gigota | gigota_open with LCMS joined to LCMG and CMS to CMG; drawn as the top cell | the pins of section 2 |
 
 The IBE pin is the gate of every tail cascode (TAILC), and OTA1's cascode
 gate NCAS is made inside OTA1 from its own source node and also biases
 OTA3's drain cascodes. Each CM loop has its sense node and its amplifier
 gate on separate core pins, which gigota joins, so the cm bench opens each
 loop on the signed-off netlist and measures its gain by Tian's method at the
-loop's own operating point. Only spice/gigota_core.spice defines gigota_core.
+loop's own operating point. Only spice/gigota_core.spice defines gigota_core,
+and only spice/gigota.spice defines gigota.
 
 Four choices differ from the first plan, each for a reason that the runs
 showed. OTA1's tail is 1.375 I_BE, because its pair needs an overdrive near
@@ -89,7 +105,36 @@ the THD rows keep their margin (section 1.18). The tail cascodes are eight
 times the tail's W/L, so the mirror stays saturated at I_BE = 10 uA (section
 1.11).
 
-The drawn core is 237.5 x 102.0 um (24,231 um2 as sign-off measures it). A
+### 3.1 The drawn macro
+
+The top cell (layout/gigota.tcl) places the core on top and the bias cell
+and the trim array side by side below it, top-aligned, with a 24.5 um
+channel between the two rows. Every leaf port is a metal4 pad with its label,
+and the leaves hold no metal5. In the channel each net between the cells has
+one metal4 track, and metal5 drops from the tracks to the pads, down from
+the core and up from the lower row. The seams LCMS to LCMG and CMS to CMG are
+joined on metal5 over the core. VDD runs along the top edge and VSS along the
+bottom on metal4, fed by a metal5 spine down the east side (VDD, to the bias
+cell and the trim array) and one down the west side (VSS, from the core, the
+bias cell and the trim array). INP, INN, VCM and IBE leave on their tracks to
+the west edge, OUTP and OUTN to the east edge, and IREF and TRIM4 to TRIM0
+drop from the trim array's pads to the bottom edge on metal3, under the VSS
+strap. `make layout` writes the LEF abstract build/layout/gigota.lef with
+Magic's `lef write -hide`, in which everything but the pins is obstruction.
+
+The hand-written gigota keeps the loads of the top cell's own wires as
+typical kit MIMs to VSS (instances xw... in spice/gigota.spice), one on each
+net, sized from the flat extraction of the top cell less those of its three
+leaves (2.2 to 26.6 fF). tests/wires.test holds every estimate within 20 %
+or 1 fF of that extraction. `make netlist` writes the top cell's LVS netlist,
+build/netlist/gigota.spice, from the leaves and spice/gigota.spice without
+the estimates, so one hand-written gigota serves simulation and LVS.
+
+![drawn macro](doc/gigota.png)
+
+### 3.2 The core
+
+The drawn core is 237.5 x 101.9 um (24,231 um2 as sign-off measures it). A
 row of PMOS loads in one n-well lies on top (OTA2's mirrors and loads, then
 OTA1's, OTA3's and the CMFB's), then the upper NMOS row with OTA2's CM
 amplifier, OTA1's cascodes, OTA2's diode pair, OTA3's units, OTA3's cascodes
@@ -101,10 +146,31 @@ common-centroid (dummy A B B A dummy) except OTA2's CM amplifier pair, whose
 0.5 um devices are too narrow to split, so it is drawn dummy A B dummy.
 OTA3's 10 units lie in one row of 13 equal cells (D a b b a b D a a b a b D),
 the units at offsets -5, -2, 1, 2, 4 and -4, -3, -1, 3, 5 about the middle
-dummy, so that both sides' centroids fall on it. The picture below is written
-by `make picture` (layout/picture.py).
+dummy, so that both sides' centroids fall on it. Each port is a 2 um metal4
+pad, placed in columns at least 4 um apart so that the top cell reaches each
+from below. The picture below is written by `make picture`
+(layout/picture.py).
 
 ![drawn core](doc/gigota_core.png)
+
+### 3.3 The trim array and the bias cell
+
+The trim array (layout/gigota_trim.tcl, 226.6 x 131.6 um) holds all 71
+mirror units (input 6, base 34, bits 16, 8, 4, 2 and 1) in one array of seven
+rows of eleven unit slots between end dummies, 20 dummies in all. Each row is
+the reverse of its mirror row and the middle row reads the same both ways,
+so every leg is point-symmetric about bit 0's single unit at the centre; the
+legs were then spread so that each leg's second moments about the centre
+match the whole array's, which makes a bowl-shaped gradient move every leg
+alike. Below the array, each leg's cascode (one multi-finger device) stands
+beside its switches, the legs in the order of the pads along the bottom
+edge.
+
+The bias cell (layout/gigota_bias.tcl, 60.5 x 76.0 um) has four NMOS rows
+and a PMOS row. The I_BE input mirror MBI and its copy MBP are interdigitated
+finger by finger (D A B A B ... B A B A D), and so are their cascodes MCI and
+MCP in 20 um fingers; both rows are mirrored about their middle, so each pair
+shares its centroid.
 
 ## 4 Results
 
@@ -113,104 +179,127 @@ specification and of the own rows over the three locked corners (tt 1.8 V
 27 C, slow ss 1.62 V -40 C with resistors and capacitors high, fast ff
 1.98 V 85 C with them low) and over the fixed-seed mismatch samples where the
 row asks for them. Every figure comes from `signoff run signoff/gigota.toml`
-on 2026-12-25 at commit 64ef202, kept by `make signoff-record` in
-runs/signoff/gigota_values.csv. Sign-off simulates the core as extracted from
-its layout by Magic, with the bias and trim cells from their schematics, and
-labels such a mixed netlist "schematic" in its table because two cells are
-not drawn. The model row compares the model, fitted at each corner, with the
-whole macro on the extracted core.
+on 2026-12-25 at commit 29459d1, kept by `make signoff-record` in
+runs/signoff/gigota_report.json and gigota_values.csv. Sign-off simulates the
+core, the bias cell and the trim array as extracted from their layouts by
+Magic, joined by spice/gigota.spice with the top cell's wire loads (the
+extracted layout in the table). The model row compares the model, fitted at
+each corner, with the whole macro on the extracted layout.
 
 | Figure | Limit | Worst value | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| gmT at 50 uA, code 12, tt | 0.425 to 0.575 mS | 0.500 mS | tt | extracted core | met |
-| gmT at 50 uA, code 12, 27 C | 0.425 to 0.575 mS | 0.476 mS | slow | extracted core | met |
-| gmT after trim | +/-2 % | -0.43 % | slow | extracted core | met |
-| gmT after trim, 20 samples | +/-2 % | 0.45 % | tt, sample 12 | extracted core | met |
-| untrimmed gmT, 20 samples | +/-15 % | 2.05 % | tt, sample 14 | extracted core | met |
-| trim span up | at least 15 % | 15.53 % | fast | extracted core | met |
-| trim span down | at most -15 % | -15.09 % | fast | extracted core | met |
-| largest trim step, 20 samples | at most 1.499 % | 1.399 % | tt, sample 12 | extracted core | met |
-| largest trim step, corners | at most 1.499 % | 1.403 % | slow | extracted core | met |
-| linearity, 25 to 100 uA | at most 5 % | 3.46 % | slow | extracted core | met |
-| linearity, 10 to 100 uA (stretch) | at most 5 % | 14.0 % | slow | extracted core | missed, gates nothing |
-| -3 dB frequency at 100 uA | at least 100 MHz | 136 MHz | fast | extracted core | met |
-| -3 dB frequency at 100 uA (stretch) | at least 250 MHz | 136 MHz | fast | extracted core | missed, gates nothing |
-| -3 dB frequency at 100 uA, code 0 (own) | at least 100 MHz | 119 MHz | fast | extracted core | met |
-| THD, 200 mVpp, 1 MHz, 100 uA | at most -40 dB | -45.4 dB | slow | extracted core | met |
-| THD, 10 samples | at most -40 dB | -47.7 dB | tt, sample 5 | extracted core | met |
-| output CM error, 10 and 100 uA | +/-30 mV | -3.8 mV | fast, 100 uA | extracted core | met |
-| output CM error, 20 samples | +/-30 mV | -12.2 mV | tt, 100 uA, sample 16 | extracted core | met |
-| CMFB phase margin | at least 55 deg | 63.5 deg | fast, 10 uA | extracted core | met |
-| L CM loop phase margin | at least 55 deg | 67.0 deg | fast, 10 uA | extracted core | met |
-| output CM error after a supply ramp | +/-30 mV | -3.8 mV | fast, 100 uA | extracted core | met |
-| supply current at 100 uA, code 16 | at most 800 uA | 660 uA | tt | extracted core | met |
-| model against transistors | at most 3 % | 1.95 % | fast, 25 uA | model and extracted core | met |
-| peak output over 2 I_BE at the THD point (own) | at most 0.6 | 0.539 | slow | extracted core | met |
-| A0 = gmT R_out at 10 uA (own) | at least 34 dB | 36.3 dB | slow | extracted core | met |
-| A0 = gmT R_out at 100 uA (own) | at least 40 dB | 42.2 dB | slow | extracted core | met |
-| peak V(IBE) during the supply ramp (own) | at most 1 V | 0.891 V | slow, 100 uA | extracted core | met |
-| peak V(IREF) during the supply ramp (own) | at most 1 V | 0.944 V | slow, 10 uA | extracted core | met |
-| gmT of the core alone (gigota_core.toml) | 0.425 to 0.575 mS | met at all three corners | | extracted core | met |
+| gmT at 50 uA, code 12, tt | 0.425 to 0.575 mS | 0.500 mS | tt | extracted layout | met |
+| gmT at 50 uA, code 12, 27 C | 0.425 to 0.575 mS | 0.482 mS | slow | extracted layout | met |
+| gmT after trim | +/-2 % | -0.40 % | slow | extracted layout | met |
+| gmT after trim, 20 samples | +/-2 % | -0.53 % | tt, sample 9 | extracted layout | met |
+| untrimmed gmT, 20 samples | +/-15 % | 1.96 % | tt, sample 14 | extracted layout | met |
+| trim span up | at least 15 % | 15.53 % | fast | extracted layout | met |
+| trim span down | at most -15 % | -15.09 % | fast | extracted layout | met |
+| largest trim step, 20 samples | at most 1.499 % | 1.395 % | tt, sample 9 | extracted layout | met |
+| largest trim step, corners | at most 1.499 % | 1.403 % | slow | extracted layout | met |
+| linearity, 25 to 100 uA | at most 5 % | 3.19 % | slow | extracted layout | met |
+| linearity, 10 to 100 uA (stretch) | at most 5 % | 13.5 % | slow | extracted layout | missed, gates nothing |
+| -3 dB frequency at 100 uA | at least 100 MHz | 136 MHz | fast | extracted layout | met |
+| -3 dB frequency at 100 uA (stretch) | at least 250 MHz | 136 MHz | fast | extracted layout | missed, gates nothing |
+| -3 dB frequency at 100 uA, code 0 (own) | at least 100 MHz | 119 MHz | fast | extracted layout | met |
+| THD, 200 mVpp, 1 MHz, 100 uA | at most -40 dB | -45.7 dB | slow | extracted layout | met |
+| THD, 10 samples | at most -40 dB | -47.6 dB | tt, sample 8 | extracted layout | met |
+| output CM error, 10 and 100 uA | +/-30 mV | -3.8 mV | fast, 100 uA | extracted layout | met |
+| output CM error, 20 samples | +/-30 mV | -12.2 mV | tt, 100 uA, sample 16 | extracted layout | met |
+| CMFB phase margin | at least 55 deg | 63.0 deg | fast, 10 uA | extracted layout | met |
+| L CM loop phase margin | at least 55 deg | 66.5 deg | fast, 10 uA | extracted layout | met |
+| output CM error after a supply ramp | +/-30 mV | -3.8 mV | fast, 100 uA | extracted layout | met |
+| supply current at 100 uA, code 16 | at most 800 uA | 660 uA | tt | extracted layout | met |
+| model against transistors | at most 3 % | 1.94 % | fast, 25 uA | model and extracted layout | met |
+| peak output over 2 I_BE at the THD point (own) | at most 0.6 | 0.545 | slow | extracted layout | met |
+| A0 = gmT R_out at 10 uA (own) | at least 34 dB | 36.4 dB | slow | extracted layout | met |
+| A0 = gmT R_out at 100 uA (own) | at least 40 dB | 42.1 dB | slow | extracted layout | met |
+| peak V(IBE) during the supply ramp (own) | at most 1 V | 0.892 V | slow, 100 uA | extracted layout | met |
+| peak V(IREF) during the supply ramp (own) | at most 1 V | 0.944 V | slow, 10 uA | extracted layout | met |
 
-Both configurations gave SIGNOFF PASS. `signoff run signoff/gigota_core.toml`
-on the same commit (runs/signoff/gigota_core_verdict.txt) found zero errors
-in Magic's rules and in the kit's KLayout deck, an LVS match, and the core's
-own gmT row met. The list signoff/pending holds three cases that no row
-judges (the device headroom on the extracted core, A0 at the hot, low-supply
-crossings, and C_L's 254 fF per side at the slow corner, over the L node's
-budget of 249 fF; runs/sim_corners.txt), and no row.
+Each drawn cell also has a configuration of its own, of kind analog, which
+checks Magic's full rules and the kit's KLayout deck, LVS with Netgen, the
+extraction and a row on that cell alone at the three locked corners. The
+table below gives their figures from the same runs (runs/signoff/NAME_report.json).
+
+| Configuration | Cell | Area | Row | Limit | Worst value | Netlist |
+|---|---|---|---|---|---|---|
+| gigota_core.toml | gigota_core | 24,231 um2 | gmT of the core with the bias and trim schematics | 0.425 to 0.575 mS | 0.564 mS (slow) | extracted core |
+| gigota_bias.toml | gigota_bias | 4,601 um2 | tail copy ratio at 10 and 100 uA | 1.334 to 1.416 | 1.391 (fast, 10 uA) | extracted cell |
+| gigota_trim.toml | gigota_trim | 29,812 um2 | I_B2 at code 12 | 74.37 to 78.97 uA | 76.63 uA (fast) | extracted cell |
+| gigota_trim.toml | gigota_trim | | I_B2 at code 31 | 105.08 to 111.58 uA | 108.28 uA (fast) | extracted cell |
+| gigota_macro.toml | gigota | 83,656 um2 | gmT at 50 uA, 27 C, every process corner | 0.425 to 0.575 mS | 0.482 mS (slow) | whole macro extracted flat |
+
+All five configurations gave SIGNOFF PASS, with zero errors in Magic's rules
+and in the kit's KLayout deck on every cell, an LVS match on every cell, and
+the lef check of the top cell passed (14 pins, 307.86 x 271.735 um, no metal
+outside a pin or an obstruction). The planted faults are caught: the CMFB
+pair's gates swapped in the core's layout script (output_cm and startup in
+gigota.toml, LVS in gigota_core.toml), the TRIM2 and TRIM1 pad labels
+swapped in the trim array's script (trim_step_corners), one of bit 3's units
+drawn in bit 2's leg (LVS in gigota_trim.toml), and the model's trim bits
+swapped (model_agreement). The list signoff/pending holds three cases that
+no row judges (the device headroom on the extracted layout, A0 at the hot,
+low-supply crossings, and C_L per side at the slow corner, over the L node's
+budget), and no row.
 
 On the schematic, `signoff sim signoff/gigota.toml cm --corner C --schematic
 --samples 0` at the three locked corners at commit a1cec14 gave at least
 63.5 degrees for the CMFB loop and 68.3 degrees for the L loop (both at the
-fast corner and 10 uA). The extraction takes 0.1 degrees from the first and
-1.2 degrees from the second.
+fast corner and 10 uA). The extracted layout takes 0.5 degrees from the
+first and 1.8 degrees from the second.
 
 The figures below were printed by `make sim CORNER=tt TEMP=27 VDD=1.8` on
-2026-12-25 at commit a1cec14, on the extracted core from make pex.
-R_out and C_out are per side with no DC load. C_out includes the CMFB's
-Miller and sense capacitors, which count in full for differential signals,
-so a filter's own capacitor adds to it.
+2026-12-25 at commit 24d6894, on the extracted layout from make pex
+(runs/sim_corners.txt, which also holds the slow and fast corners). R_out and
+C_out are per side with no DC load. C_out includes the CMFB's Miller and
+sense capacitors and the top cell's wires on each output, which count in
+full for differential signals, so a filter's own capacitor adds to it.
 
 | Figure | 10 uA | 100 uA |
 |---|---|---|
 | A0 = gmT R_out | 37.3 dB | 46.8 dB |
 | R_out per side | 881 kOhm | 227 kOhm |
-| C_out per side | | 1.55 pF |
-| CMFB phase margin | 67.0 deg | 72.7 deg |
-| L loop phase margin | 72.2 deg | 72.6 deg |
+| C_out per side | | 1.58 pF |
+| CMFB phase margin | 66.6 deg | 72.5 deg |
+| L loop phase margin | 71.9 deg | 72.3 deg |
 | output CM error | -0.3 mV | -3.1 mV |
 
 The same run printed gmT 0.500 mS at 50 uA, a -3 dB frequency of 150 MHz at
-100 uA (130 MHz at code 0), THD -49.3 dB, C_L = 245 fF and gm2 + G_L =
+100 uA (130 MHz at code 0), THD -49.3 dB, C_L = 246 fF and gm2 + G_L =
 232 uS per side of node L (from a current injected into L), input noise
 29.5 nV/rtHz at 1 MHz (from .noise, with the two 500 ohm source resistors)
 and a supply current of 660 uA.
 
 Outside CI, the four crossings of process, temperature, supply and passives
-were run with `make sim` on the extracted core and the schematic and with
-`make trim` at commit 64ef202 (runs/crossings.txt). Every figure holds
-except A0 at 100 uA at 85 C and 1.62 V (31.7 and 34.1 dB), which is listed
-in signoff/pending. The trim procedure was run on 200 mismatch samples at
-tt on the extracted core with `make trim-samples` (runs/trim_samples.txt):
-no sample misses a trim row, the least joint margin of the three trim rows
-is 0.094 points, and the untrimmed gmT has a sigma of 0.95 %. `make
-trim-array` (runs/trim_array.txt) leaves the built array 0.096 points over
-the three corners and 20 samples, and `make trim-unit` gives the LSB unit a
-sigma(I) / I of 0.379 % on the schematic (runs/trim_unit.txt).
+were run with `make sim` on the extracted layout and the schematic, with
+`make trim`, and with the bias cell's and the trim array's own benches on
+their extracted cells, at commit 29459d1 (runs/crossings.txt). Every figure
+holds except A0 at 100 uA at 85 C and 1.62 V (31.9 and 34.0 dB), which is
+listed in signoff/pending. The trim procedure was run on 200 mismatch
+samples at tt on the extracted layout, with every unit of the drawn trim
+array carrying its own mismatch, with `make trim-samples`
+(runs/trim_samples.txt): no sample misses a trim row, the least joint
+margin of the three trim rows is 0.087 points, and the untrimmed gmT has a
+sigma of 0.98 %. `make trim-array` (runs/trim_array.txt, at commit 64ef202
+with the trim cell from its schematic) leaves the built array 0.096 points
+over the three corners and 20 samples, and `make trim-unit` gives the LSB
+unit a sigma(I) / I of 0.379 % on the schematic (runs/trim_unit.txt).
 
 The datasheet, doc/datasheet.rst, is written by `make datasheet`
-(tcl/datasheet.tcl) from the records in runs/ only: the sign-off table
-(runs/signoff), the model at the five I_BE points (runs/model-check.csv),
-the long sweep (runs/sweep-ibe.csv) and the curves of `make characterise`
-(runs/characterise). Each of its figures names the run behind it and its
-netlist. Its two main curves are below: gmT against I_BE from 10 to 100 uA
-at the untrimmed code at the three locked corners, on the extracted core and
+(tcl/datasheet.tcl) from its template doc/datasheet_template.rst and the
+records in runs/ only: the sign-off reports and tables (runs/signoff), the
+model at the five I_BE points (runs/model-check.csv), the long sweep
+(runs/sweep-ibe.csv) and the curves of `make characterise`
+(runs/characterise), all made at commit 0d14b1c or, for sign-off, 29459d1
+on the extracted layout. Each of its figures names the run behind it and its
+netlist. Its two main curves are below: gmT against I_BE from 10 to 100 uA at
+the untrimmed code at the three locked corners, on the extracted layout and
 on the model, and gmT against the trim code at the three locked corners on
-the extracted core. In the long sweep (runs/sweep-ibe.csv, commit 9729cc1)
-every point from 24 uA up lies within 5 % of the line fitted from 25 to
-100 uA at every corner; below that, 6 points at tt, 7 at slow and 4 at fast
-lie outside it, as the stretch row linearity_wide records.
+the extracted layout. In the long sweep every point from 24 uA up lies
+within 5 % of the line fitted from 25 to 100 uA at every corner; below that,
+6 points at tt, 7 at slow and 4 at fast lie outside it, as the stretch row
+linearity_wide records.
 
 ![gmT against I_BE](doc/datasheet/gmt_ibe.png)
 
@@ -220,25 +309,26 @@ lie outside it, as the stretch row linearity_wide records.
 
 | Command | Does |
 |---|---|
-| `make netlist` | netlists the six leaf schematics with xschem into build/netlist, and writes the core's netlist with its leaves |
-| `make sim CORNER=tt TEMP=27 VDD=1.8` | runs the whole macro on the extracted core and prints, under a title naming corner, temperature, supply, passives and view, gmT, the -3 dB frequency at the untrimmed code and at code 0, THD, CM errors and both loops' phase margins at 10 and 100 uA, A0, R_out and C_out, C_L and gm2 + G_L per side of node L (from a current injected into L), noise and current; RES and CAP (typical, high, low) set the passives, and VIEW=schematic uses the schematic core and also prints the device headroom |
-| `make trim CORNER=tt SEED=7` | runs the production trim on that sample on the extracted core and prints a titled table: the code, the untrimmed and the residual error, both spans, the largest step and beta over codes 0 to 7 and 24 to 31; takes RES and CAP too; VIEW=schematic uses the schematic core, and VIEW=model runs the same search on the model fitted at that corner |
-| `make trim-samples SAMPLES=200` | runs the trim on seeds 1 to SAMPLES on the extracted core (VIEW=schematic as an option) and writes runs/trim_samples_CORNER.csv (outside CI) |
-| `make trim-array` | runs gmT against I_B2 at code 0 at tt, ss and ff and on 20 samples on the extracted core, and searches the base leg and untrimmed code for the largest joint margin of the three trim rows (outside CI, runs/trim_array.txt) |
+| `make netlist` | netlists the six leaf schematics with xschem into build/netlist, and writes the core's netlist with its leaves and the top cell's LVS netlist (leaves and spice/gigota.spice without its wire estimates) |
+| `make sim CORNER=tt TEMP=27 VDD=1.8` | runs the whole macro on the extracted layout (core, bias and trim from make pex, with the top cell's wire loads) and prints, under a title naming corner, temperature, supply, passives and view, gmT, the -3 dB frequency at the untrimmed code and at code 0, THD, CM errors and both loops' phase margins at 10 and 100 uA, A0, R_out and C_out, C_L and gm2 + G_L per side of node L (from a current injected into L), noise and current; RES and CAP (typical, high, low) set the passives, and VIEW=schematic uses the schematic leaves and also prints the device headroom |
+| `make trim CORNER=tt SEED=7` | runs the production trim on that sample on the extracted layout and prints a titled table: the code, the untrimmed and the residual error, both spans, the largest step and beta over codes 0 to 7 and 24 to 31; takes RES and CAP too; VIEW=schematic uses the schematic leaves, and VIEW=model runs the same search on the model fitted at that corner |
+| `make trim-samples SAMPLES=200` | runs the trim on seeds 1 to SAMPLES on the extracted layout (VIEW=schematic as an option) and writes runs/trim_samples_CORNER.csv (outside CI) |
+| `make trim-array` | runs gmT against I_B2 at code 0 at tt, ss and ff and on 20 samples on the extracted layout, and searches the base leg and untrimmed code for the largest joint margin of the three trim rows (outside CI, runs/trim_array.txt) |
 | `make trim-unit` | the LSB unit's current I_B2(code 1) - I_B2(code 0) on 40 seeds at tt on the schematic, with its sigma (outside CI, runs/trim_unit.txt) |
-| `make layout` | draws the core with layout/gigota_core.tcl into build/layout/gigota_core.gds |
-| `make drc` | Magic's full rules and the kit's KLayout deck on one thread; prints both counts and fails on any error |
-| `make lvs` | extracts the core with Magic and matches it with Netgen and the kit's setup against build/netlist/gigota_core.spice; prints the verdict |
-| `make pex` | capacitance-only flat extraction into build/pex/gigota_core.spice; prints the count and sum of the capacitors |
-| `make picture` | redraws doc/gigota_core.png from the layout (KLayout) |
+| `make layout` | draws the core, the bias cell and the trim array with their scripts in layout/, then the top cell gigota, into build/layout/CELL.gds, and writes the top cell's LEF abstract build/layout/gigota.lef |
+| `make drc` | Magic's full rules and the kit's KLayout deck on one thread, on every drawn cell; prints both counts for each and fails on any error |
+| `make lvs` | extracts every drawn cell flat with Magic and matches it with Netgen and the kit's setup against build/netlist/CELL.spice; prints each verdict |
+| `make pex` | capacitance-only flat extraction of every drawn cell into build/pex/CELL.spice; prints the count and sum of the capacitors of each |
+| `make layout drc lvs pex CELL=gigota_trim` | the same for one cell (gigota_core, gigota_bias, gigota_trim or gigota) |
+| `make picture` | redraws doc/gigota_core.png and doc/gigota.png from the layouts (KLayout) |
 | `make device` | runs the device gm bench and OTA2's diode bench (beta and gate capacitance at eight sizes) at the three corners (runs/ota2_device.txt) |
-| `make test` | netlists, draws and checks the core, runs the tcltest suite and `signoff run` on both configurations, and prints signoff/pending |
-| `make model-check CORNER=tt` | fits the model at that corner, runs it and the whole macro (extracted core) at 25, 40, 50, 75 and 100 uA, and prints gmT on each, the error, and the trim code that each chooses |
+| `make test` | netlists, draws, checks and extracts every cell, runs the tcltest suite and `signoff run` on the five configurations, and prints signoff/pending |
+| `make model-check CORNER=tt` | fits the model at that corner, runs it and the whole macro (extracted layout) at 25, 40, 50, 75 and 100 uA, and prints gmT on each, the error, and the trim code that each chooses |
 | `make model-record` | the same at the three locked corners, into runs/model-check.csv (outside CI) |
-| `make sweep-ibe` | gmT from 10 to 100 uA in 2 uA steps at the three locked corners on the extracted core and on the model, into runs/sweep-ibe.csv with each point's failure (outside CI) |
-| `make characterise` | the datasheet's curves on the extracted core (frequency response, THD, noise, temperature, supply, trim code, supply current, R_out and C_out) into runs/characterise (outside CI) |
-| `make signoff-record` | copies the last sign-off table and verdicts from build/signoff into runs/signoff, refusing a partial run or one made from other sources |
-| `make datasheet` | writes doc/datasheet.rst and doc/datasheet/*.png from runs/ (needs gnuplot) |
+| `make sweep-ibe` | gmT from 10 to 100 uA in 2 uA steps at the three locked corners on the extracted layout and on the model, into runs/sweep-ibe.csv with each point's failure (outside CI) |
+| `make characterise` | the datasheet's curves on the extracted layout (frequency response, THD, noise, temperature, supply, trim code, supply current, R_out and C_out) into runs/characterise (outside CI) |
+| `make signoff-record` | keeps each configuration's last sign-off report (verdict, figures, checks and inputs), table and commit in runs/signoff, and the top cell's pins from its LEF in runs/signoff/gigota_pins.csv, refusing a partial run or one made from other sources |
+| `make datasheet` | writes doc/datasheet.rst and doc/datasheet/*.png from the template doc/datasheet_template.rst and the records in runs/ (needs gnuplot) |
 
 CORNER is a process corner (tt, ss, ff, sf, fs), TEMP lies in -40 to 85 C,
 VDD in 1.62 to 1.98 V and SEED is a whole number (0 for no mismatch). RES
@@ -259,9 +349,11 @@ Netgen 1.5, KLayout, Icarus Verilog 13 (iverilog and vvp) for the model,
 tclsh 8.6 with tcltest and tcllib, GNU make and patch, gnuplot for `make
 datasheet` only, and the sign-off command `signoff`.
 `signoff run signoff/gigota.toml` judges every row of the specification at
-the locked corners on the extracted core, and `signoff run
-signoff/gigota_core.toml` checks the drawn core's DRC, LVS and extraction.
-The last line of each is the verdict, and only SIGNOFF PASS is signed off.
+the locked corners on the three extracted leaves, and gigota_core.toml,
+gigota_bias.toml and gigota_trim.toml check each drawn leaf's DRC, LVS and
+extraction with one row on it alone, and gigota_macro.toml the top cell's
+DRC, LVS, extraction and LEF with one gmT row on the whole macro extracted
+flat. The last line of each is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failure is on the list signoff/pending, which
 CI prints.
 
@@ -271,11 +363,11 @@ CI prints.
 |---|---|
 | xschem/ | leaf cell schematics and symbols, xschemrc |
 | spice/ | hand-written core and top levels |
-| layout/ | the core's Magic script, the DRC and extraction scripts, the picture script |
+| layout/ | one Magic script per drawn cell and the shared drawing procedures (draw.tcl), the DRC and extraction scripts, the picture script |
 | benches/ | one ngspice deck per bench, the trim tester, the model bench and the post scripts |
 | model/ | the real-number model gigota.sv and its Icarus testbench |
-| tcl/ | measurement code (raw reader, THD, line fit, trim search, trim samples), make sim, the header writer, the model fit, the long sweep, the characterisation and the datasheet writer |
+| tcl/ | measurement code (raw reader, THD, line fit, trim search, trim samples, wire loads, LEF reader), make sim, the header writer, the model fit, the long sweep, the characterisation, the sign-off recorder and the datasheet writer |
 | tests/ | tcltest suite, test cases and the planted faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| runs/ | records of runs outside CI: crossings, the 200-sample trim, the trim array search, the LSB unit, OTA2's device bench, the model at the locked corners, the long sweep, the characterisation and the last sign-off table |
-| doc/ | the datasheet and its plots (generated), design review, design failures and the core's picture |
+| runs/ | records of runs outside CI: crossings, the 200-sample trim, the trim array search, the LSB unit, OTA2's device bench, the model at the locked corners, the long sweep, the characterisation, and the last sign-off reports and tables with the top cell's pins |
+| doc/ | the datasheet (generated from its template) and its plots, design review, design failures and the pictures of the macro and the core |
