@@ -340,7 +340,9 @@ the extraction before Netgen, because the schematic has none. Sign-off's own
 LVS drops shorted dummies by itself.
 
 The test command is `make test`; `.ci/run` installs what it needs and calls
-it.
+it. On a clean clone at commit cfcaa47 with an empty HOME, `.ci/run` took
+7 min 8 s on 8 cores and ended with SIGNOFF PASS for all five configurations
+and 345 tcltest cases passed.
 
 ## 6 Tools
 
