@@ -97,7 +97,7 @@ test: netlist layout drc lvs pex
 # -----------------------------------------------------------------------------
 # Drawn cells
 # -----------------------------------------------------------------------------
-# Every drawn leaf has its own Magic script in layout/, which sources
+# Every drawn cell has its own Magic script in layout/, which sources
 # layout/draw.tcl. CELL picks one of them for layout, drc, lvs and pex.
 PDK_ROOT ?= /opt/pdk
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -164,7 +164,8 @@ picture: build/layout/gigota_core.gds build/layout/gigota.gds
 # read it depend on pex, which extracts again only after make layout
 pex: $(SELECTED:%=build/pex/%.spice)
 	@for cell in $(SELECTED); do \
-	    awk -v cell=$$cell '/^C/ {count++; value = $$4; sub(/f$$/, "", value); total += value} \
+	    awk -v cell=$$cell '/^C/ {count++; value = $$4; scale = value ~ /p$$/ ? 1000 : 1; \
+	        sub(/[fp]$$/, "", value); total += value * scale} \
 	        END {printf "make pex: %s, %d capacitors, %.1f fF\n", cell, count, total}' build/pex/$$cell.spice; \
 	done
 

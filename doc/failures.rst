@@ -520,6 +520,16 @@ value and failed; the same run had passed in the working tree. The batch
 runner now writes stdout and stderr to separate files and keeps the log as
 stdout followed by stderr (tests/bench.test).
 
+3.5 make pex's sum short of its pF capacitors
+---------------------------------------------
+
+Magic writes a capacitor of 1 pF or more in pF (C214 VDD VSS 0.82236p in the
+core), and the sum that make pex prints stripped only an "f", so each such
+capacitor counted a thousand times too little. The sums of section 3.3 are
+those of the capacitors written in fF alone. make pex now scales the pF
+values, and its sums equal the wiring that sign-off reports for each cell
+(1829.4 fF for the core, 3789.3 fF for the whole macro).
+
 4 Model
 =======
 
