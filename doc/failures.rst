@@ -627,3 +627,12 @@ gives 2.2 to 26.6 fF.
 The rewritten datasheet writer first printed 0.07050 as 0.0705, because Tcl's
 conditional expression turns a formatted number back into a number. Every
 choice between formatted texts is now an if, not an expression.
+
+5.8 Sign-off reports that named their checkout
+----------------------------------------------
+
+Sign-off writes absolute paths into the items of its report (the faults'
+run folders), so a report kept as it was would have named the checkout it
+ran in. make signoff-record keeps only the report's verdict, figures, checks
+and inputs, with every absolute path into the repository or its build
+folder cut to a relative one.

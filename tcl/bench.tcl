@@ -4,7 +4,8 @@
 
 namespace eval gigota::bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable cells {gigota_ota1 gigota_ota2 gigota_ota3 gigota_cmfb gigota_bias gigota_trim}
+    variable core  {gigota_ota1 gigota_ota2 gigota_ota3 gigota_cmfb}
+    variable cells [concat $core gigota_bias gigota_trim]
     variable drawn {gigota_core gigota_bias gigota_trim}
 }
 
@@ -14,6 +15,7 @@ namespace eval gigota::bench {
 # schematics, for the model's fits.
 proc gigota::bench::netlist {{view schematic}} {
     variable root
+    variable core
     variable cells
     variable drawn
     switch -- $view {
@@ -27,7 +29,7 @@ proc gigota::bench::netlist {{view schematic}} {
         }
         model {
             set paths [lmap cell $drawn {file join $root build pex $cell.spice}]
-            set leaves [lrange $cells 0 3]
+            set leaves $core
         }
         default {
             error "view must be schematic, extracted or model, got '$view'"
