@@ -50,7 +50,7 @@ echo "amp_headroom_mv = $&amp_headroom_mv"
 
 * PMOS loads
 let margin = 10
-foreach device xcore.xota1.xmpa.msky130_fd_pr__pfet_01v8_lvt xcore.xota1.xmpb.msky130_fd_pr__pfet_01v8_lvt xcore.xota2.xmpa.msky130_fd_pr__pfet_01v8_lvt xcore.xota2.xmpb.msky130_fd_pr__pfet_01v8_lvt xcore.xota3.xmpa.msky130_fd_pr__pfet_01v8_lvt xcore.xota3.xmpb.msky130_fd_pr__pfet_01v8_lvt
+foreach device xcore.xota1.xmpa.msky130_fd_pr__pfet_01v8_lvt xcore.xota1.xmpb.msky130_fd_pr__pfet_01v8_lvt xcore.xota1.xmsa.msky130_fd_pr__pfet_01v8_lvt xcore.xota1.xmsb.msky130_fd_pr__pfet_01v8_lvt xcore.xota2.xmpa.msky130_fd_pr__pfet_01v8_lvt xcore.xota2.xmpb.msky130_fd_pr__pfet_01v8_lvt xcore.xota3.xmpa.msky130_fd_pr__pfet_01v8_lvt xcore.xota3.xmpb.msky130_fd_pr__pfet_01v8_lvt
   let m = abs(@m.xdut.xopen.{$device}[vds]) - abs(@m.xdut.xopen.{$device}[vdsat])
   if m < margin
     let margin = m

@@ -15,7 +15,7 @@ set cascode        [mos $nstd 20   0.5 1]
 set input          [mos $nstd 5    1   1]
 set nref_half      [mos $nstd 8    16  3]
 set nbias_diode    [mos $nstd 4    2   1]
-set load_diode     [mos $plvt 8    2   16]
+set load_diode     [mos $plvt 16   2   16]
 set mirror         [mos $plvt 2    1   1]
 set res_bias       [device sky130_fd_pr__res_high_po_1p41 {l 3.5 nx 1 snake 0 guard 0}]
 

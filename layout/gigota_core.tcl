@@ -12,13 +12,15 @@ begin gigota_core
 # MTC is drawn as twice the schematic's fingers at half their width (20 um
 # instead of 40 um), which keeps the lower NMOS row near the height of the
 # others.
-set ota1_load      [mos $plvt 10   2   4]
-set ota1_load_dmy  [mos $plvt 10   2   1]
-set ota1_mpr       [mos $plvt 8    2   2]
-set ota1_cascode   [mos $nlvt 5    0.5 2]
+set ota1_load      [mos $plvt 12   2   4]
+set ota1_load_dmy  [mos $plvt 12   2   1]
+set ota1_feed      [mos $plvt 8    2   4]
+set ota1_feed_dmy  [mos $plvt 8    2   1]
+set ota1_mpr       [mos $plvt 16   2   2]
+set ota1_cascode   [mos $nlvt 5    0.5 3]
 set cascode_dmy    [mos $nlvt 5    0.5 1]
 set ota1_input     [mos $nlvt 2.6  1   1]
-set ota1_mr        [mos $nlvt 0.5  2   1]
+set ota1_mr        [mos $nlvt 0.68 2   1]
 set ota1_mtc       [mos $nstd 20   0.5 22]
 set ota1_mtb       [mos $nstd 5    1   11]
 set ota1_mto       [mos $nstd 1    2   1]
@@ -59,7 +61,9 @@ set ota2_mirrors [group ota2_map DABBAD [dict create D [list $ota2_mirror VDD VD
     A [list $ota2_mirror ad2 ad2 VDD] B [list $ota2_mirror ad2 pl VDD]]]
 set ota1_loads [concat [list ota1_mpr $ota1_mpr pload ncas VDD] \
     [group ota1_mp DABBAD [dict create D [list $ota1_load_dmy VDD VDD VDD] \
-    A [list $ota1_load pload lp VDD] B [list $ota1_load pload ln VDD]]]]
+    A [list $ota1_load pload lp VDD] B [list $ota1_load pload ln VDD]]] \
+    [group ota1_ms DABBAD [dict create D [list $ota1_feed_dmy VDD VDD VDD] \
+    A [list $ota1_feed pload xa1 VDD] B [list $ota1_feed pload xb1 VDD]]]]
 set ota3_loads [group ota3_mp DABBAD [dict create D [list $ota3_load_dmy VDD VDD VDD] \
     A [list $ota3_load pcmfb outp VDD] B [list $ota3_load pcmfb outn VDD]]]
 set cmfb_mirrors [group cmfb_map DABBAD [dict create D [list $cmfb_mirror VDD VDD VDD] \
@@ -151,7 +155,7 @@ set n1 [mos_row p [expr {$x_amp2 - 1.8}] $x_right [expr {[at n2 top] - 0.6}] \
 
 # PMOS row
 set p [mos_row n 0 $x_right [expr {[at n1 top] + 1.5}] \
-    {{ad2 pload adc} {pl pcmfb}} {{lp outp adc} {ncas ad2} {ln outn pcmfb} {pl}} \
+    {{ad2 pload adc} {pl pcmfb}} {{lp outp adc} {ncas ad2 xa1} {ln outn pcmfb} {pl xb1}} \
     [concat [lay $x_mirror $ota2_mirrors] [lay $x_ota2 $ota2_loads] \
         [lay $x_ota1 $ota1_loads] [lay $x_ota3 $ota3_loads] [lay $x_cmfb $cmfb_mirrors]]]
 
@@ -165,9 +169,15 @@ set x [from n2 g.ncasg]
 reach n2 ncasd $x
 riser $x [at n2 ncasd] [at n2 g.ncasg] [at n1 g.ncas]
 
-# pair drains to cascode sources
-riser [expr {[from n2 xb1] + 1.8}] [at n2 xb1] [at n1 xb1]
-riser [expr {[upto n2 xa1] - 0.4}] [at n2 xa1] [at n1 xa1]
+# pair drains to cascode sources and their feeds
+set x [expr {[from n2 xb1] + 1.8}]
+reach n1 xb1 $x
+reach p xb1 $x
+riser $x [at n2 xb1] [at n1 xb1] [at p xb1]
+set x [expr {[upto n2 xa1] - 0.4}]
+reach n1 xa1 $x
+reach p xa1 $x
+riser $x [at n2 xa1] [at n1 xa1] [at p xa1]
 
 # L nets: load drains, cascode drains, unit gates, over OTA2's pair
 foreach {net x} [list lp [expr {$x_pair + 6.3}] ln [expr {$x_pair + 8.3}]] {
@@ -341,6 +351,7 @@ wire m4 0.3 [from n1 g.nbias2] $y_nbias [from n1 g.nbiasc] $y_nbias
 
 # Pads reached from below by the top cell's metal5 stand in columns at least
 # 4 um apart.
+set x_cm [expr {[from n1 g.cmg] + 12.42}]
 
 # ground and supply from the tap rings' left ends
 via_stack 2.0 0.3 m1 m4
@@ -353,7 +364,7 @@ foreach {net row x y} [list \
     tail2 n1 100.0           [expr {[at n1 tail2] - 1.0}] \
     pload p  88.0            [expr {[at p g.pload] - 1.0}] \
     lcmg  n1 [from n1 g.lcmg] [expr {[at n1 g.lcmg] + 1.0}] \
-    cmg   n1 221.5           [expr {[at n1 g.cmg] + 1.0}]] {
+    cmg   n1 $x_cm           [expr {[at n1 g.cmg] + 1.0}]] {
     set track [expr {$net in {inp inn lcmg cmg pload} ? "g.$net" : $net}]
     via_stack $x [at $row $track] m2 m4
 }
@@ -366,7 +377,7 @@ wire m4 0.5 [expr {$xp - 2.5}] $y_pad $xp $y_pad
 wire m4 0.5 $xn $y_pad [expr {$xn + 2.5}] $y_pad
 
 # sense node of the output loop, out to the right of the CMFB sense pair
-wire m4 0.3 [lindex $cms_b 0] $y_cms 221.5 $y_cms
+wire m4 0.3 [lindex $cms_b 0] $y_cms $x_cm $y_cms
 
 set index 1
 foreach {name x y} [list \
@@ -382,8 +393,8 @@ foreach {name x y} [list \
     TAIL2 100.0                        [expr {[at n1 tail2] - 1.0}] \
     LCMS  [lindex $ota2_lcms_b 0]      [expr {$y_lcms + 1.0}] \
     LCMG  [from n1 g.lcmg]             [expr {[at n1 g.lcmg] + 1.0}] \
-    CMS   221.5                        [expr {$y_cms + 1.0}] \
-    CMG   221.5                        [expr {[at n1 g.cmg] + 1.0}] \
+    CMS   $x_cm                        [expr {$y_cms + 1.0}] \
+    CMG   $x_cm                        [expr {[at n1 g.cmg] + 1.0}] \
     PCMFB $x_pc                        $y_pc \
     VDD   2.0                          [expr {[at p top] - 1.0}] \
     VSS   2.0                          1.3] {

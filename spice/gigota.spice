@@ -26,16 +26,16 @@ xwtg tailg VSS sky130_fd_pr__cap_mim_m3_1 w=2.86 l=2.86
 xwpl pload VSS sky130_fd_pr__cap_mim_m3_1 w=3.40 l=3.40
 xwnb nbias VSS sky130_fd_pr__cap_mim_m3_1 w=3.41 l=3.41
 xwib IBE   VSS sky130_fd_pr__cap_mim_m3_1 w=3.36 l=3.36
-xwnr nref  VSS sky130_fd_pr__cap_mim_m3_1 w=2.40 l=2.40
+xwnr nref  VSS sky130_fd_pr__cap_mim_m3_1 w=2.71 l=2.71
 xwtl tail2 VSS sky130_fd_pr__cap_mim_m3_1 w=2.70 l=2.70
 
 * signal pins
 xwip INP   VSS sky130_fd_pr__cap_mim_m3_1 w=3.50 l=3.50
 xwin INN   VSS sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
 xwop OUTP  VSS sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
-xwon OUTN  VSS sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45
+xwon OUTN  VSS sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54
 xwcm VCM   VSS sky130_fd_pr__cap_mim_m3_1 w=3.17 l=3.17
-xwpc PCMFB VSS sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87
+xwpc PCMFB VSS sky130_fd_pr__cap_mim_m3_1 w=3.49 l=3.49
 
 * reference and trim pins, each a short drop to the bottom edge
 xwir IREF  VSS sky130_fd_pr__cap_mim_m3_1 w=0.90 l=0.90

@@ -44,7 +44,7 @@ N 20 30 20 70 {lab=VSS}
 C {devices/lab_pin.sym} 20 70 3 0 {name=l9 sig_type=std_logic lab=VSS}
 T {input, 8 units of 12.5 uA at I_BE = 100 uA} -70 -45 0 1 0.2 0.2 {layer=4}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -400 0 1 {name=MPD L=2 W=128 nf=16 mult=1 ad=18.56 as=20.88 pd=132.64 ps=149.22 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -400 0 1 {name=MPD L=2 W=256 nf=16 mult=1 ad=37.12 as=41.76 pd=260.64 ps=293.22 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 380 -430 380 -470 {lab=VDD}
 C {devices/lab_pin.sym} 380 -470 1 0 {name=l10 sig_type=std_logic lab=VDD}
 N 380 -400 350 -400 {lab=VDD}

@@ -20,7 +20,7 @@ C {devices/iopin.sym} -1120 -200 0 0 {name=p9 lab=VDD}
 C {devices/iopin.sym} -1120 -160 0 0 {name=p10 lab=VSS}
 
 T {cascode bias} -760 -620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -400 0 0 {name=MPR L=2 W=16 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -400 0 0 {name=MPR L=2 W=32 nf=2 mult=1 ad=4.64 as=9.28 pd=32.58 ps=65.16 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N -680 -430 -680 -470 {lab=VDD}
 C {devices/lab_pin.sym} -680 -470 1 0 {name=l1 sig_type=std_logic lab=VDD}
 N -720 -400 -760 -400 {lab=PLOAD}
@@ -32,7 +32,7 @@ N -680 -370 -680 -300 {lab=NCAS}
 N -680 -300 -680 -260 {lab=NCAS}
 N -680 -260 -680 -230 {lab=NCAS}
 C {devices/lab_pin.sym} -680 -300 0 1 {name=l4 sig_type=std_logic lab=NCAS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -700 -200 0 0 {name=MR L=2 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -700 -200 0 0 {name=MR L=2 W=0.68 nf=1 mult=1 ad=0.1972 as=0.1972 pd=1.94 ps=1.94 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N -720 -200 -740 -200 {lab=NCAS}
 N -740 -200 -740 -260 {lab=NCAS}
 N -740 -260 -680 -260 {lab=NCAS}
@@ -40,18 +40,18 @@ N -680 -200 -650 -200 {lab=VSS}
 C {devices/lab_pin.sym} -650 -200 0 1 {name=l5 sig_type=std_logic lab=VSS}
 N -680 -170 -680 -130 {lab=s1}
 C {devices/lab_pin.sym} -680 -130 3 0 {name=l6 sig_type=std_logic lab=s1}
-T {16x cascode density, so the pair Vds tracks its Vov} -770 -165 0 1 0.2 0.2 {layer=4}
+T {width sets the pairs' Vds, near vdsat at low I_BE and 85 C} -770 -165 0 1 0.2 0.2 {layer=4}
 
 T {loads} 160 -620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=MPA L=2 W=80 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=MPA L=2 W=96 nf=8 mult=1 ad=13.92 as=17.4 pd=98.32 ps=122.9 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 20 -430 20 -470 {lab=VDD}
 C {devices/lab_pin.sym} 20 -470 1 0 {name=l7 sig_type=std_logic lab=VDD}
 N -20 -400 -60 -400 {lab=PLOAD}
 C {devices/lab_pin.sym} -60 -400 0 0 {name=l8 sig_type=std_logic lab=PLOAD}
 N 20 -400 50 -400 {lab=VDD}
 C {devices/lab_pin.sym} 50 -400 0 1 {name=l9 sig_type=std_logic lab=VDD}
-T {load 0.625 I_BE, L=2 for low conductance on L} -70 -445 0 1 0.2 0.2 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -400 0 1 {name=MPB L=2 W=80 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {load on L, 0.375 I_BE, vdsat 0.19 V at 100 uA and 85 C} -70 -445 0 1 0.2 0.2 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -400 0 1 {name=MPB L=2 W=96 nf=8 mult=1 ad=13.92 as=17.4 pd=98.32 ps=122.9 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 380 -430 380 -470 {lab=VDD}
 C {devices/lab_pin.sym} 380 -470 1 0 {name=l10 sig_type=std_logic lab=VDD}
 N 420 -400 460 -400 {lab=PLOAD}
@@ -66,13 +66,13 @@ N 380 -370 380 -300 {lab=LN}
 N 380 -300 380 -230 {lab=LN}
 C {devices/lab_pin.sym} 380 -300 0 0 {name=l14 sig_type=std_logic lab=LN}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=MCA L=0.5 W=20 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=MCA L=0.5 W=30 nf=6 mult=1 ad=4.35 as=5.8 pd=31.74 ps=42.32 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N -20 -200 -60 -200 {lab=NCAS}
 C {devices/lab_pin.sym} -60 -200 0 0 {name=l15 sig_type=std_logic lab=NCAS}
 N 20 -200 50 -200 {lab=VSS}
 C {devices/lab_pin.sym} 50 -200 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {drain cascode, keeps OTA1 conductance off L} -70 -245 0 1 0.2 0.2 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -200 0 1 {name=MCB L=0.5 W=20 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -200 0 1 {name=MCB L=0.5 W=30 nf=6 mult=1 ad=4.35 as=5.8 pd=31.74 ps=42.32 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N 420 -200 460 -200 {lab=NCAS}
 C {devices/lab_pin.sym} 460 -200 0 1 {name=l17 sig_type=std_logic lab=NCAS}
 N 380 -200 350 -200 {lab=VSS}
@@ -84,6 +84,28 @@ C {devices/lab_pin.sym} 20 -100 0 1 {name=l19 sig_type=std_logic lab=xa}
 N 380 -170 380 -100 {lab=xb}
 N 380 -100 380 -30 {lab=xb}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l20 sig_type=std_logic lab=xb}
+
+T {pair drain feeds} -420 -180 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -100 0 0 {name=MSA L=2 W=64 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N -280 -130 -280 -170 {lab=VDD}
+C {devices/lab_pin.sym} -280 -170 1 0 {name=l36 sig_type=std_logic lab=VDD}
+N -320 -100 -360 -100 {lab=PLOAD}
+C {devices/lab_pin.sym} -360 -100 0 0 {name=l37 sig_type=std_logic lab=PLOAD}
+N -280 -100 -250 -100 {lab=VDD}
+C {devices/lab_pin.sym} -250 -100 0 1 {name=l38 sig_type=std_logic lab=VDD}
+N -280 -70 -280 -30 {lab=xa}
+C {devices/lab_pin.sym} -280 -30 3 0 {name=l39 sig_type=std_logic lab=xa}
+T {0.25 I_BE into the pair drain, 0.75 V of headroom below the cascode} -370 -145 0 1 0.2 0.2 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -100 0 1 {name=MSB L=2 W=64 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 680 -130 680 -170 {lab=VDD}
+C {devices/lab_pin.sym} 680 -170 1 0 {name=l40 sig_type=std_logic lab=VDD}
+N 720 -100 760 -100 {lab=PLOAD}
+C {devices/lab_pin.sym} 760 -100 0 1 {name=l41 sig_type=std_logic lab=PLOAD}
+N 680 -100 650 -100 {lab=VDD}
+C {devices/lab_pin.sym} 650 -100 0 0 {name=l42 sig_type=std_logic lab=VDD}
+N 680 -70 680 -30 {lab=xb}
+C {devices/lab_pin.sym} 680 -30 3 0 {name=l43 sig_type=std_logic lab=xb}
+T {feed} 770 -145 0 0 0.2 0.2 {layer=4}
 
 T {input pair} 140 -70 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1A L=1 W=5.2 nf=2 mult=1 ad=0.754 as=1.508 pd=5.78 ps=11.56 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
