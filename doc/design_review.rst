@@ -190,8 +190,8 @@ in the design. The table keeps each finding with what covers it now.
      - No change; the datasheet states both.
      - make characterise (runs/characterise/gmt_supply.csv and
        gmt_temperature.csv) and the datasheet's sections 4.4 and 4.5. On the
-       extracted core at tt and 50 uA, gmT moves from 0.4704 to 0.4823 mS
-       over the supply and drifts -2253 ppm/C.
+       extracted core at tt and 50 uA, gmT moves from 0.4695 to 0.4819 mS
+       over the supply and drifts -2194 ppm/C.
 
 3 Findings on the drawn build
 =============================
@@ -308,6 +308,12 @@ abstract, and a datasheet writer that reads sign-off's report).
        each estimate within 20 % or 1 fF of the top cell's flat extraction
        less its leaves'; the cm and startup rows run on the three extracted
        leaves with those estimates.
+   * - R38
+     - Linearity read 6.45 to 6.86 % at 85 C and 1.62 V.
+     - major
+     - PLOAD at half density, 0.25 I_BE fed below OTA1's cascodes, MR
+       resized.
+     - row linearity_hot_low_supply; runs/crossings.txt.
 
 4 Findings on the filter plan
 ============================

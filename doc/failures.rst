@@ -306,6 +306,38 @@ make lvs failed pin matching. The fixed risers are now placed from their
 groups' columns (x_pair, x_cmfb), and the output risers extend the PMOS row's
 tracks to themselves; DRC is 0 in both decks and LVS matches.
 
+1.22 Linearity of 6.9 % at 85 C and 1.62 V
+------------------------------------------
+
+The linearity row held at the three locked corners, but none of them pairs
+heat with the lowest supply. The sweep bench at 85 C and 1.62 V read 6.45 %
+at tt, 6.86 % at slow and 6.06 % at fast on the extracted layout, against
+4.01 % at tt, 85 C and 1.8 V (signoff sim sweep at commit fd559be, where the
+own row linearity_hot_low_supply was added to hold the case). At I_BE =
+100 uA the PMOS devices on PLOAD had a vdsat of 0.26 V. OTA1's loads on L
+kept 0.42 V, so their output conductance rose from 1.7 to 8.9 uS over 25 to
+100 uA against 1.3 to 3.9 uS at 1.8 V. MPR, the source of the cascode bias
+diode MR, kept only 0.15 V and left saturation, so NCAS fell from 1.55 V to
+1.47 V and both pairs lost Vds at the top of the range. gmT / I_BE fell by
+12 % from 37.5 to 100 uA.
+
+Each part alone was measured on the schematic with the sweep bench at
+85 C and 1.62 V and the slow corner: OTA1's loads twice as wide, with MPD and
+MPR, gave 6.06 %, and an ideal source for MR 5.40 %. A narrower MR alone
+traded heat against cold (0.8 um gave 3.13 % hot but 5.79 % at ss, -40 C).
+The fix combines four changes. PLOAD runs at half the density (MPD 256/2),
+so its devices have a vdsat of 0.19 V. OTA1's loads on L carry 0.375 I_BE,
+and new sources MSA and MSB feed 0.25 I_BE into the pair drains below the
+cascodes, where they have about 0.75 V. OTA1's cascodes are 30 um wide,
+which lowers their VGS, and MR is 0.68/2, so that NCAS sits where MPR keeps
+its current and the pairs' Vds comes near vdsat at low I_BE when hot, which
+lowers gmT there and flattens gmT / I_BE at 85 C. The row now reads 3.16 to
+4.13 % (runs/crossings.txt). The cost is about 0.6 points at -40 C (3.78 %
+at the slow corner, 4.72 % at ff, -40 C, 1.62 V), 4 % less untrimmed gmT at
+tt (0.479 mS), which the trim takes up, and about 12 fF more on L from the
+wider loads and cascodes, so the -3 dB frequency at code 0 falls to
+111.8 MHz at the fast corner and 102.7 MHz at ss, 85 C, 1.62 V.
+
 2 Trim range and step
 =====================
 

@@ -76,11 +76,11 @@ lists the cells and their ports in subcircuit order.
 
 | Cell | Contents | Ports |
 |---|---|---|
-| gigota_ota1 | input pair (nfet_01v8_lvt 5.2/1), drain cascodes with their bias diode, cascoded tail of 1.375 I_BE, PMOS loads | INP INN LP LN TAILG TAILC PLOAD NBIAS NCAS VDD VSS |
+| gigota_ota1 | input pair (nfet_01v8_lvt 5.2/1), drain cascodes (30/0.5) with their bias diode, cascoded tail of 1.375 I_BE, PMOS loads on L (0.375 I_BE) and feeds into the pair drains (0.25 I_BE) | INP INN LP LN TAILG TAILC PLOAD NBIAS NCAS VDD VSS |
 | gigota_ota2 | diode-connected pair (nfet_01v8_lvt 6.2/2.5 in two fingers a side), PMOS loads, 200 kOhm sense, CM amplifier of L (0.5/8 pair, 4/2 PMOS mirror) with 8 x 8 um Miller capacitors to the sense node | LP LN TAIL VCM LCMS LCMG NBIAS VDD VSS |
 | gigota_ota3 | pair of 5 units of 1.6/1 a side, drain cascodes on OTA1's NCAS, cascoded tail of 2 I_BE, 168/4 PMOS loads | LP LN OUTP OUTN TAILG TAILC NCAS PCMFB NBIAS VDD VSS |
 | gigota_cmfb | 2 MOhm sense, five-transistor error amplifier with Miller capacitors to the outputs | OUTP OUTN VCM CMS CMG PCMFB NBIAS VDD VSS |
-| gigota_bias | IBE input with self-biased cascode mirror, PMOS load bias, amplifier bias from NREF; drawn | IBE NREF TAILG PLOAD NBIAS VDD VSS |
+| gigota_bias | IBE input with self-biased cascode mirror, PMOS load bias (a 256/2 diode), amplifier bias from NREF; drawn | IBE NREF TAILG PLOAD NBIAS VDD VSS |
 | gigota_trim | IREF input of 6 units (exports NREF), base leg of 34 units and binary legs of 1 to 16 units with switches, each unit a cascoded 8/16 mirror device of 1.667 uA; drawn | IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TAIL NREF VDD VSS |
 | gigota_core | ota1, ota2, ota3 and cmfb; drawn | INP INN OUTP OUTN VCM TAILG TAILC PLOAD NBIAS TAIL2 LCMS LCMG CMS CMG PCMFB VDD VSS |
 | gigota_open | core, bias and trim with both CM loops open at the core's seam pins, and the top cell's wire loads | INP to TRIM0 of section 2, then LCMS LCMG CMS CMG PCMFB VDD VSS |
@@ -94,7 +94,7 @@ loop on the signed-off netlist and measures its gain by Tian's method at the
 loop's own operating point. Only spice/gigota_core.spice defines gigota_core,
 and only spice/gigota.spice defines gigota.
 
-Four choices differ from the first plan, each for a reason that the runs
+Five choices differ from the first plan, each for a reason that the runs
 showed. OTA1's tail is 1.375 I_BE, because its pair needs an overdrive near
 0.3 V for a current exponent near 0.5 and still has to give Gm1 = 0.4 mS at
 100 uA. Fixed currents of 2.2 uA and 3.7 uA from the amplifier bias are added
@@ -107,7 +107,12 @@ code 12 (doc/failures.rst, section 2). OTA2 then runs at 1.24 times OTA3's
 current density per W/L at the THD point rather than at the same density, and
 the THD rows keep their margin (section 1.18). The tail cascodes are eight
 times the tail's W/L, so the mirror stays saturated at I_BE = 10 uA (section
-1.11).
+1.11). OTA1's PMOS current is split: its loads on L carry 0.375 I_BE, and
+the feeds MSA and MSB put 0.25 I_BE into the pair drains below the
+cascodes, where they have about 0.75 V. Every device on PLOAD runs at half
+the first density, and MR (0.68/2) sets NCAS so that the cascode bias source
+keeps its current, which holds the linearity row at 85 C and 1.62 V
+(section 1.22).
 
 ### 3.1 The drawn macro
 
@@ -129,7 +134,7 @@ Magic's `lef write -hide`, in which everything but the pins is obstruction.
 The hand-written gigota keeps the loads of the top cell's own wires as
 typical kit MIMs to VSS (instances xw... in spice/gigota.spice), one on each
 net, sized from the flat extraction of the top cell less those of its three
-leaves (2.2 to 26.6 fF). tests/wires.test holds every estimate within 20 %
+leaves (2.2 to 27.2 fF). tests/wires.test holds every estimate within 20 %
 or 1 fF of that extraction. `make netlist` writes the top cell's LVS netlist,
 build/netlist/gigota.spice, from the leaves and spice/gigota.spice without
 the estimates, so one hand-written gigota serves simulation and LVS.
@@ -138,9 +143,10 @@ the estimates, so one hand-written gigota serves simulation and LVS.
 
 ### 3.2 The core
 
-The drawn core is 237.5 x 101.9 um (24,231 um2 as sign-off measures it). A
-row of PMOS loads in one n-well lies on top (OTA2's mirrors and loads, then
-OTA1's, OTA3's and the CMFB's), then the upper NMOS row with OTA2's CM
+The drawn core is 286.2 x 102.0 um (29,203 um2 as sign-off measures it). A
+row of PMOS devices in one n-well lies on top (OTA2's mirrors and loads,
+then OTA1's cascode bias source, loads and feeds, OTA3's loads and the
+CMFB's mirror), then the upper NMOS row with OTA2's CM
 amplifier, OTA1's cascodes, OTA2's diode pair, OTA3's units, OTA3's cascodes
 and the CMFB amplifier, then the input pair and the tails, and the resistors
 and Miller capacitors along the bottom, with OTA2's 8 x 8 um capacitors at
@@ -170,7 +176,7 @@ alike. Below the array, each leg's cascode (one multi-finger device) stands
 beside its switches, the legs in the order of the pads along the bottom
 edge.
 
-The bias cell (layout/gigota_bias.tcl, 60.5 x 76.0 um) has four NMOS rows
+The bias cell (layout/gigota_bias.tcl, 60.5 x 84.0 um) has four NMOS rows
 and a PMOS row. The I_BE input mirror MBI and its copy MBP are interdigitated
 finger by finger (D A B A B ... B A B A D), and so are their cascodes MCI and
 MCP in 20 um fingers; both rows are mirrored about their middle, so each pair
@@ -183,7 +189,7 @@ specification and of the own rows over the three locked corners (tt 1.8 V
 27 C, slow ss 1.62 V -40 C with resistors and capacitors high, fast ff
 1.98 V 85 C with them low) and over the fixed-seed mismatch samples where the
 row asks for them. Every figure comes from `signoff run signoff/gigota.toml`
-on 2026-12-25 at commit 29459d1, kept by `make signoff-record` in
+on 2026-12-26 at commit aaff74b, kept by `make signoff-record` in
 runs/signoff/gigota_report.json and gigota_values.csv. Sign-off simulates the
 core, the bias cell and the trim array as extracted from their layouts by
 Magic, joined by spice/gigota.spice with the top cell's wire loads (the
@@ -192,32 +198,33 @@ each corner, with the whole macro on the extracted layout.
 
 | Figure | Limit | Worst value | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| gmT at 50 uA, code 12, tt | 0.425 to 0.575 mS | 0.500 mS | tt | extracted layout | met |
-| gmT at 50 uA, code 12, 27 C | 0.425 to 0.575 mS | 0.482 mS | slow | extracted layout | met |
-| gmT after trim | +/-2 % | -0.40 % | slow | extracted layout | met |
-| gmT after trim, 20 samples | +/-2 % | -0.53 % | tt, sample 9 | extracted layout | met |
-| untrimmed gmT, 20 samples | +/-15 % | 1.96 % | tt, sample 14 | extracted layout | met |
-| trim span up | at least 15 % | 15.53 % | fast | extracted layout | met |
-| trim span down | at most -15 % | -15.09 % | fast | extracted layout | met |
-| largest trim step, 20 samples | at most 1.499 % | 1.395 % | tt, sample 9 | extracted layout | met |
-| largest trim step, corners | at most 1.499 % | 1.403 % | slow | extracted layout | met |
-| linearity, 25 to 100 uA | at most 5 % | 3.19 % | slow | extracted layout | met |
-| linearity, 10 to 100 uA (stretch) | at most 5 % | 13.5 % | slow | extracted layout | missed, gates nothing |
-| -3 dB frequency at 100 uA | at least 100 MHz | 136 MHz | fast | extracted layout | met |
-| -3 dB frequency at 100 uA (stretch) | at least 250 MHz | 136 MHz | fast | extracted layout | missed, gates nothing |
-| -3 dB frequency at 100 uA, code 0 (own) | at least 100 MHz | 119 MHz | fast | extracted layout | met |
-| THD, 200 mVpp, 1 MHz, 100 uA | at most -40 dB | -45.7 dB | slow | extracted layout | met |
-| THD, 10 samples | at most -40 dB | -47.6 dB | tt, sample 8 | extracted layout | met |
+| gmT at 50 uA, code 12, tt | 0.425 to 0.575 mS | 0.479 mS | tt | extracted layout | met |
+| gmT at 50 uA, code 12, 27 C | 0.425 to 0.575 mS | 0.463 mS | slow | extracted layout | met |
+| gmT after trim | +/-2 % | +0.33 % | slow | extracted layout | met |
+| gmT after trim, 20 samples | +/-2 % | +0.54 % | tt, sample 18 | extracted layout | met |
+| untrimmed gmT, 20 samples | +/-15 % | -6.67 % | tt, sample 20 | extracted layout | met |
+| trim span up | at least 15 % | 15.50 % | fast | extracted layout | met |
+| trim span down | at most -15 % | -15.07 % | fast | extracted layout | met |
+| largest trim step, 20 samples | at most 1.499 % | 1.394 % | tt, sample 4 | extracted layout | met |
+| largest trim step, corners | at most 1.499 % | 1.407 % | slow | extracted layout | met |
+| linearity, 25 to 100 uA | at most 5 % | 3.78 % | slow | extracted layout | met |
+| linearity, 25 to 100 uA, 85 C and 1.62 V (own) | at most 5 % | 4.13 % | slow, 85 C, 1.62 V | extracted layout | met |
+| linearity, 10 to 100 uA (stretch) | at most 5 % | 13.95 % | slow | extracted layout | missed, gates nothing |
+| -3 dB frequency at 100 uA | at least 100 MHz | 127 MHz | fast | extracted layout | met |
+| -3 dB frequency at 100 uA (stretch) | at least 250 MHz | 127 MHz | fast | extracted layout | missed, gates nothing |
+| -3 dB frequency at 100 uA, code 0 (own) | at least 100 MHz | 112 MHz | fast | extracted layout | met |
+| THD, 200 mVpp, 1 MHz, 100 uA | at most -40 dB | -45.6 dB | slow | extracted layout | met |
+| THD, 10 samples | at most -40 dB | -47.3 dB | tt, sample 7 | extracted layout | met |
 | output CM error, 10 and 100 uA | +/-30 mV | -3.8 mV | fast, 100 uA | extracted layout | met |
-| output CM error, 20 samples | +/-30 mV | -12.2 mV | tt, 100 uA, sample 16 | extracted layout | met |
-| CMFB phase margin | at least 55 deg | 63.0 deg | fast, 10 uA | extracted layout | met |
-| L CM loop phase margin | at least 55 deg | 66.5 deg | fast, 10 uA | extracted layout | met |
+| output CM error, 20 samples | +/-30 mV | -8.8 mV | tt, 100 uA, sample 12 | extracted layout | met |
+| CMFB phase margin | at least 55 deg | 62.7 deg | fast, 10 uA | extracted layout | met |
+| L CM loop phase margin | at least 55 deg | 65.9 deg | fast, 10 uA | extracted layout | met |
 | output CM error after a supply ramp | +/-30 mV | -3.8 mV | fast, 100 uA | extracted layout | met |
 | supply current at 100 uA, code 16 | at most 800 uA | 660 uA | tt | extracted layout | met |
-| model against transistors | at most 3 % | 1.94 % | fast, 25 uA | model and extracted layout | met |
-| peak output over 2 I_BE at the THD point (own) | at most 0.6 | 0.545 | slow | extracted layout | met |
-| A0 = gmT R_out at 10 uA (own) | at least 34 dB | 36.4 dB | slow | extracted layout | met |
-| A0 = gmT R_out at 100 uA (own) | at least 40 dB | 42.1 dB | slow | extracted layout | met |
+| model against transistors | at most 3 % | 1.63 % | fast, 25 uA | model and extracted layout | met |
+| peak output over 2 I_BE at the THD point (own) | at most 0.6 | 0.534 | slow | extracted layout | met |
+| A0 = gmT R_out at 10 uA (own) | at least 34 dB | 35.7 dB | slow | extracted layout | met |
+| A0 = gmT R_out at 100 uA (own) | at least 40 dB | 41.9 dB | slow | extracted layout | met |
 | peak V(IBE) during the supply ramp (own) | at most 1 V | 0.892 V | slow, 100 uA | extracted layout | met |
 | peak V(IREF) during the supply ramp (own) | at most 1 V | 0.944 V | slow, 10 uA | extracted layout | met |
 
@@ -228,15 +235,15 @@ table below gives their figures from the same runs (runs/signoff/NAME_report.jso
 
 | Configuration | Cell | Area | Row | Limit | Worst value | Netlist |
 |---|---|---|---|---|---|---|
-| gigota_core.toml | gigota_core | 24,231 um2 | gmT of the core with the bias and trim schematics | 0.425 to 0.575 mS | 0.564 mS (slow) | extracted core |
-| gigota_bias.toml | gigota_bias | 4,601 um2 | tail copy ratio at 10 and 100 uA | 1.334 to 1.416 | 1.391 (fast, 10 uA) | extracted cell |
+| gigota_core.toml | gigota_core | 29,203 um2 | gmT of the core with the bias and trim schematics | 0.425 to 0.575 mS | 0.542 mS (slow) | extracted core |
+| gigota_bias.toml | gigota_bias | 5,085 um2 | tail copy ratio at 10 and 100 uA | 1.334 to 1.416 | 1.391 (fast, 10 uA) | extracted cell |
 | gigota_trim.toml | gigota_trim | 29,812 um2 | I_B2 at code 12 | 74.37 to 78.97 uA | 76.63 uA (fast) | extracted cell |
 | gigota_trim.toml | gigota_trim | | I_B2 at code 31 | 105.08 to 111.58 uA | 108.28 uA (fast) | extracted cell |
-| gigota_macro.toml | gigota | 83,656 um2 | gmT at 50 uA, 27 C, every process corner | 0.425 to 0.575 mS | 0.482 mS (slow) | whole macro extracted flat |
+| gigota_macro.toml | gigota | 84,272 um2 | gmT at 50 uA, 27 C, every process corner | 0.425 to 0.575 mS | 0.463 mS (slow) | whole macro extracted flat |
 
 All five configurations gave SIGNOFF PASS, with zero errors in Magic's rules
 and in the kit's KLayout deck on every cell, an LVS match on every cell, and
-the lef check of the top cell passed (14 pins, 307.86 x 271.735 um, no metal
+the lef check of the top cell passed (15 pins, 307.86 x 273.735 um, no metal
 outside a pin or an obstruction). The planted faults are caught: the CMFB
 pair's gates swapped in the core's layout script (output_cm and startup in
 gigota.toml, LVS in gigota_core.toml), the TRIM2 and TRIM1 pad labels
@@ -244,17 +251,17 @@ swapped in the trim array's script (trim_step_corners), one of bit 3's units
 drawn in bit 2's leg (LVS in gigota_trim.toml), and the model's trim bits
 swapped (model_agreement). The list signoff/pending holds three cases that
 no row judges (the device headroom on the extracted layout, A0 at the hot,
-low-supply crossings, and C_L per side at the slow corner, over the L node's
-budget), and no row.
+low-supply crossings, and C_L per side at tt and the slow corner, over the L
+node's budget), and no row.
 
 On the schematic, `signoff sim signoff/gigota.toml cm --corner C --schematic
---samples 0` at the three locked corners at commit a1cec14 gave at least
-63.5 degrees for the CMFB loop and 68.3 degrees for the L loop (both at the
-fast corner and 10 uA). The extracted layout takes 0.5 degrees from the
-first and 1.8 degrees from the second.
+--samples 0` at the three locked corners at commit aaff74b gave at least
+63.1 degrees for the CMFB loop and 67.7 degrees for the L loop (both at the
+fast corner and 10 uA). The extracted layout takes 0.4 degrees from the
+first and 1.9 degrees from the second.
 
 The figures below were printed by `make sim CORNER=tt TEMP=27 VDD=1.8` on
-2026-12-25 at commit 24d6894, on the extracted layout from make pex
+2026-12-26 at commit aaff74b, on the extracted layout from make pex
 (runs/sim_corners.txt, which also holds the slow and fast corners). R_out and
 C_out are per side with no DC load. C_out includes the CMFB's Miller and
 sense capacitors and the top cell's wires on each output, which count in
@@ -262,32 +269,33 @@ full for differential signals, so a filter's own capacitor adds to it.
 
 | Figure | 10 uA | 100 uA |
 |---|---|---|
-| A0 = gmT R_out | 37.3 dB | 46.8 dB |
-| R_out per side | 881 kOhm | 227 kOhm |
-| C_out per side | | 1.58 pF |
-| CMFB phase margin | 66.6 deg | 72.5 deg |
-| L loop phase margin | 71.9 deg | 72.3 deg |
+| A0 = gmT R_out | 36.6 dB | 46.4 dB |
+| R_out per side | 845 kOhm | 223 kOhm |
+| C_out per side | | 1.59 pF |
+| CMFB phase margin | 66.4 deg | 72.3 deg |
+| L loop phase margin | 71.6 deg | 72.0 deg |
 | output CM error | -0.3 mV | -3.1 mV |
 
-The same run printed gmT 0.500 mS at 50 uA, a -3 dB frequency of 150 MHz at
-100 uA (130 MHz at code 0), THD -49.3 dB, C_L = 246 fF and gm2 + G_L =
-232 uS per side of node L (from a current injected into L), input noise
-29.5 nV/rtHz at 1 MHz (from .noise, with the two 500 ohm source resistors)
+The same run printed gmT 0.479 mS at 50 uA, a -3 dB frequency of 140 MHz at
+100 uA (122 MHz at code 0), THD -48.2 dB, C_L = 257 fF and gm2 + G_L =
+230 uS per side of node L (from a current injected into L), input noise
+30.3 nV/rtHz at 1 MHz (from .noise, with the two 500 ohm source resistors)
 and a supply current of 660 uA.
 
 Outside CI, the four crossings of process, temperature, supply and passives
 were run with `make sim` on the extracted layout and the schematic, with
 `make trim`, and with the bias cell's and the trim array's own benches on
-their extracted cells, at commit 29459d1 (runs/crossings.txt). Every figure
-holds except A0 at 100 uA at 85 C and 1.62 V (31.9 and 34.0 dB), which is
-listed in signoff/pending. The trim procedure was run on 200 mismatch
+their extracted cells, with the linearity sweep, at commit aaff74b
+(runs/crossings.txt). Every figure holds except A0 at 100 uA at 85 C and
+1.62 V (31.9 and 34.0 dB), which is listed in signoff/pending. Linearity
+reads at most 4.13 % there (ss, 85 C, 1.62 V) and 4.72 % at ff, -40 C,
+1.62 V, the least margin of any crossing run. The trim procedure was run on 200 mismatch
 samples at tt on the extracted layout, with every unit of the drawn trim
 array carrying its own mismatch, with `make trim-samples`
 (runs/trim_samples.txt): no sample misses a trim row, the least joint
 margin of the three trim rows is 0.087 points, and the untrimmed gmT has a
-sigma of 0.98 %. `make trim-array` (runs/trim_array.txt, at commit 64ef202
-with the trim cell from its schematic) leaves the built array 0.096 points
-over the three corners and 20 samples, and `make trim-unit` gives the LSB
+sigma of 0.98 %. `make trim-array` (runs/trim_array.txt, at commit aaff74b)
+leaves the built array 0.084 points over the three corners and 20 samples, and `make trim-unit` gives the LSB
 unit a sigma(I) / I of 0.379 % on the schematic (runs/trim_unit.txt).
 
 The datasheet, doc/datasheet.rst, is written by `make datasheet`
@@ -295,14 +303,13 @@ The datasheet, doc/datasheet.rst, is written by `make datasheet`
 records in runs/ only: the sign-off reports and tables (runs/signoff), the
 model at the five I_BE points (runs/model-check.csv), the long sweep
 (runs/sweep-ibe.csv) and the curves of `make characterise`
-(runs/characterise), all made at commit 0d14b1c or, for sign-off, 29459d1
-on the extracted layout. Each of its figures names the run behind it and its
+(runs/characterise), all made at commit aaff74b on the extracted layout. Each of its figures names the run behind it and its
 netlist. Its two main curves are below: gmT against I_BE from 10 to 100 uA at
 the untrimmed code at the three locked corners, on the extracted layout and
 on the model, and gmT against the trim code at the three locked corners on
 the extracted layout. In the long sweep every point from 24 uA up lies
 within 5 % of the line fitted from 25 to 100 uA at every corner; below that,
-6 points at tt, 7 at slow and 4 at fast lie outside it, as the stretch row
+6 points at tt, 7 at slow and 5 at fast lie outside it, as the stretch row
 linearity_wide records.
 
 ![gmT against I_BE](doc/datasheet/gmt_ibe.png)
