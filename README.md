@@ -293,8 +293,8 @@ reads at most 4.13 % there (ss, 85 C, 1.62 V) and 4.72 % at ff, -40 C,
 samples at tt on the extracted layout, with every unit of the drawn trim
 array carrying its own mismatch, with `make trim-samples`
 (runs/trim_samples.txt): no sample misses a trim row, the least joint
-margin of the three trim rows is 0.087 points, and the untrimmed gmT has a
-sigma of 0.98 %. `make trim-array` (runs/trim_array.txt, at commit aaff74b)
+margin of the three trim rows is 0.091 points, and the untrimmed gmT has a
+mean of -4.3 % and a sigma of 1.38 %. `make trim-array` (runs/trim_array.txt, at commit aaff74b)
 leaves the built array 0.084 points over the three corners and 20 samples, and `make trim-unit` gives the LSB
 unit a sigma(I) / I of 0.379 % on the schematic (runs/trim_unit.txt).
 
