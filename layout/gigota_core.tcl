@@ -16,11 +16,11 @@ set ota1_load      [mos $plvt 12   2   4]
 set ota1_load_dmy  [mos $plvt 12   2   1]
 set ota1_feed      [mos $plvt 8    2   4]
 set ota1_feed_dmy  [mos $plvt 8    2   1]
-set ota1_mpr       [mos $plvt 16   2   2]
+set ota1_mpr       [mos $plvt 16   4   4]
 set ota1_cascode   [mos $nlvt 5    0.5 3]
 set cascode_dmy    [mos $nlvt 5    0.5 1]
 set ota1_input     [mos $nlvt 2.6  1   1]
-set ota1_mr        [mos $nlvt 0.68 2   1]
+set ota1_mr        [mos $nlvt 1.1  3   1]
 set ota1_mtc       [mos $nstd 20   0.5 22]
 set ota1_mtb       [mos $nstd 5    1   11]
 set ota1_mto       [mos $nstd 1    2   1]
@@ -155,7 +155,7 @@ set n1 [mos_row p [expr {$x_amp2 - 1.8}] $x_right [expr {[at n2 top] - 0.6}] \
 
 # PMOS row
 set p [mos_row n 0 $x_right [expr {[at n1 top] + 1.5}] \
-    {{ad2 pload adc} {pl pcmfb}} {{lp outp adc} {ncas ad2 xa1} {ln outn pcmfb} {pl xb1}} \
+    {{ad2 pload adc} {pl pcmfb}} {{lp outp adc} {ncas ad2} {ln outn pcmfb} {pl xb1} {xa1}} \
     [concat [lay $x_mirror $ota2_mirrors] [lay $x_ota2 $ota2_loads] \
         [lay $x_ota1 $ota1_loads] [lay $x_ota3 $ota3_loads] [lay $x_cmfb $cmfb_mirrors]]]
 

@@ -20,7 +20,7 @@ C {devices/iopin.sym} -1120 -200 0 0 {name=p9 lab=VDD}
 C {devices/iopin.sym} -1120 -160 0 0 {name=p10 lab=VSS}
 
 T {cascode bias} -760 -620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -400 0 0 {name=MPR L=2 W=32 nf=2 mult=1 ad=4.64 as=9.28 pd=32.58 ps=65.16 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -400 0 0 {name=MPR L=4 W=64 nf=4 mult=1 ad=9.28 as=13.92 pd=65.16 ps=97.74 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N -680 -430 -680 -470 {lab=VDD}
 C {devices/lab_pin.sym} -680 -470 1 0 {name=l1 sig_type=std_logic lab=VDD}
 N -720 -400 -760 -400 {lab=PLOAD}
@@ -32,7 +32,7 @@ N -680 -370 -680 -300 {lab=NCAS}
 N -680 -300 -680 -260 {lab=NCAS}
 N -680 -260 -680 -230 {lab=NCAS}
 C {devices/lab_pin.sym} -680 -300 0 1 {name=l4 sig_type=std_logic lab=NCAS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -700 -200 0 0 {name=MR L=2 W=0.68 nf=1 mult=1 ad=0.1972 as=0.1972 pd=1.94 ps=1.94 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -700 -200 0 0 {name=MR L=3 W=1.1 nf=1 mult=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N -720 -200 -740 -200 {lab=NCAS}
 N -740 -200 -740 -260 {lab=NCAS}
 N -740 -260 -680 -260 {lab=NCAS}
