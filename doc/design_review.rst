@@ -190,8 +190,8 @@ in the design. The table keeps each finding with what covers it now.
      - No change; the datasheet states both.
      - make characterise (runs/characterise/gmt_supply.csv and
        gmt_temperature.csv) and the datasheet's sections 4.4 and 4.5. On the
-       extracted core at tt and 50 uA, gmT moves from 0.4695 to 0.4819 mS
-       over the supply and drifts -2194 ppm/C.
+       extracted core at tt and 50 uA, gmT moves from 0.4615 to 0.4726 mS
+       over the supply and drifts -2289 ppm/C.
 
 3 Findings on the drawn build
 =============================
@@ -398,12 +398,12 @@ run at the three locked corners by ``signoff run``.
        high, one with f0 and Q both low, and missing or garbled records.
 
 In the whole ``signoff run signoff/gigota_lpf.toml`` that the README's
-section 6 reports, lpf_function_typ, lpf_f0, lpf_q, lpf_spur, lpf_cal_time,
-lpf_cm and its samples, share and margin, lpf_noise, cal_bench and cal_reset
-are met; lpf_f0_samples (R30), lpf_thd and lpf_thd_low (R35), lpf_f0_range
-(R29, R32), and lpf_cal_gm and lpf_cal_gm_range, whose target does not yet
-follow the corner's capacitance, are missed and stand in signoff/pending
-with their figures.
+section 6 reports, lpf_function_typ, lpf_f0 and its samples (R30), lpf_q
+and its samples, lpf_spur, lpf_cal_time, lpf_cm and its samples, share and
+margin, lpf_noise, cal_bench and cal_reset are met; lpf_thd and lpf_thd_low
+(R35), lpf_f0_range (R29, R32), and lpf_cal_gm and lpf_cal_gm_range, whose
+target does not yet follow the corner's capacitance, are missed and stand
+in signoff/pending with their figures.
 
 5 Checked and found sound
 =========================

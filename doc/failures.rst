@@ -329,14 +329,29 @@ The fix combines four changes. PLOAD runs at half the density (MPD 256/2),
 so its devices have a vdsat of 0.19 V. OTA1's loads on L carry 0.375 I_BE,
 and new sources MSA and MSB feed 0.25 I_BE into the pair drains below the
 cascodes, where they have about 0.75 V. OTA1's cascodes are 30 um wide,
-which lowers their VGS, and MR is 0.68/2, so that NCAS sits where MPR keeps
-its current and the pairs' Vds comes near vdsat at low I_BE when hot, which
-lowers gmT there and flattens gmT / I_BE at 85 C. The row now reads 3.16 to
-4.13 % (runs/crossings.txt). The cost is about 0.6 points at -40 C (3.78 %
-at the slow corner, 4.72 % at ff, -40 C, 1.62 V), 4 % less untrimmed gmT at
-tt (0.479 mS), which the trim takes up, and about 12 fF more on L from the
-wider loads and cascodes, so the -3 dB frequency at code 0 falls to
-111.8 MHz at the fast corner and 102.7 MHz at ss, 85 C, 1.62 V.
+which lowers their VGS. MR and MPR place NCAS where MPR keeps its current
+and the pairs' Vds comes near vdsat at low I_BE when hot, which lowers gmT
+there and flattens gmT / I_BE at 85 C.
+
+A first cut with MR at 0.68/2 and MPR at 32/2 (commit aaff74b) met the row
+at 4.13 % but left 4.72 % at ff, -40 C, 1.62 V, and the cells' untrimmed
+gmT spread with a sigma of 1.38 % over 200 tt samples, against 0.95 %
+before, because with the pairs near vdsat each mV on NCAS moves gmT about
+2.5 times as much: 5 mV on MR's gate moved gmT by -0.59 % and on MPR's by
+-1.39 %, against -0.27 % and -0.50 % (schematic, tt, 50 uA). The built MR
+is 1.1/3 and MPR 64/4, with more area at nearly the same W/L; the longer MPR
+also keeps more of its current at -40 C. Over 200 tt samples the untrimmed
+sigma is 1.32 % (runs/trim_samples.txt). The row now reads 3.19 to 3.88 %
+(runs/crossings.txt), and the largest linearity error over the sweep at
+tt, ss and ff, -40 to 85 C and 1.62 to 1.98 V is 4.26 % at ff, -40 C on
+the schematic. The costs are about 0.5 points at the slow corner (3.64 %),
+6 % less untrimmed gmT at tt (0.470 mS), which the trim takes up, a low
+trim span 0.05 points inside its limit at the fast corner, and about 14 fF
+more on L from the wider loads and cascodes, so the -3 dB frequency at
+code 0 falls to 110.5 MHz at the fast corner and 101.6 MHz at ss, 85 C,
+1.62 V. The filter's whole sign-off run on the mended cell meets
+lpf_f0_samples (-1.99 % at worst, against -3.07 % before) and leaves the
+same five rows missed, with the figures of README section 6.3.
 
 2 Trim range and step
 =====================

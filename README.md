@@ -13,7 +13,7 @@ its slope is trimmed in production.
 gigota is drawn whole: the core, the bias cell and the trim array each have
 their own Magic script, and the top cell places them with every pin on
 metal3 or metal4 at its boundary and a LEF abstract for place and route. The
-macro is 307.86 x 273.735 um (84,272 um2), as its LEF and sign-off give it
+macro is 307.86 x 274.535 um (84,518 um2), as its LEF and sign-off give it
 (runs/signoff/gigota_pins.csv and gigota_macro_report.json).
 
 gigota itself has no logic: the five trim bits are pins, driven to VDD or
@@ -110,9 +110,9 @@ times the tail's W/L, so the mirror stays saturated at I_BE = 10 uA (section
 1.11). OTA1's PMOS current is split: its loads on L carry 0.375 I_BE, and
 the feeds MSA and MSB put 0.25 I_BE into the pair drains below the
 cascodes, where they have about 0.75 V. Every device on PLOAD runs at half
-the first density, and MR (0.68/2) sets NCAS so that the cascode bias source
-keeps its current, which holds the linearity row at 85 C and 1.62 V
-(section 1.22).
+the first density, and the cascode bias diode MR (1.1/3, fed by MPR, 64/4)
+sets NCAS so that MPR keeps its current, which holds the linearity row at
+85 C and 1.62 V (section 1.22).
 
 ### 3.1 The drawn macro
 
@@ -143,7 +143,7 @@ the estimates, so one hand-written gigota serves simulation and LVS.
 
 ### 3.2 The core
 
-The drawn core is 286.2 x 102.0 um (29,203 um2 as sign-off measures it). A
+The drawn core is 298.8 x 102.8 um (30,726 um2 as sign-off measures it). A
 row of PMOS devices in one n-well lies on top (OTA2's mirrors and loads,
 then OTA1's cascode bias source, loads and feeds, OTA3's loads and the
 CMFB's mirror), then the upper NMOS row with OTA2's CM
@@ -189,7 +189,7 @@ specification and of the own rows over the three locked corners (tt 1.8 V
 27 C, slow ss 1.62 V -40 C with resistors and capacitors high, fast ff
 1.98 V 85 C with them low) and over the fixed-seed mismatch samples where the
 row asks for them. Every figure comes from `signoff run signoff/gigota.toml`
-on 2026-12-26 at commit aaff74b, kept by `make signoff-record` in
+on 2026-12-26 at commit 13e4958, kept by `make signoff-record` in
 runs/signoff/gigota_report.json and gigota_values.csv. Sign-off simulates the
 core, the bias cell and the trim array as extracted from their layouts by
 Magic, joined by spice/gigota.spice with the top cell's wire loads (the
@@ -198,33 +198,33 @@ each corner, with the whole macro on the extracted layout.
 
 | Figure | Limit | Worst value | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| gmT at 50 uA, code 12, tt | 0.425 to 0.575 mS | 0.479 mS | tt | extracted layout | met |
-| gmT at 50 uA, code 12, 27 C | 0.425 to 0.575 mS | 0.463 mS | slow | extracted layout | met |
-| gmT after trim | +/-2 % | +0.33 % | slow | extracted layout | met |
-| gmT after trim, 20 samples | +/-2 % | +0.54 % | tt, sample 18 | extracted layout | met |
-| untrimmed gmT, 20 samples | +/-15 % | -6.67 % | tt, sample 20 | extracted layout | met |
-| trim span up | at least 15 % | 15.50 % | fast | extracted layout | met |
-| trim span down | at most -15 % | -15.07 % | fast | extracted layout | met |
-| largest trim step, 20 samples | at most 1.499 % | 1.394 % | tt, sample 4 | extracted layout | met |
-| largest trim step, corners | at most 1.499 % | 1.407 % | slow | extracted layout | met |
-| linearity, 25 to 100 uA | at most 5 % | 3.78 % | slow | extracted layout | met |
-| linearity, 25 to 100 uA, 85 C and 1.62 V (own) | at most 5 % | 4.13 % | slow, 85 C, 1.62 V | extracted layout | met |
-| linearity, 10 to 100 uA (stretch) | at most 5 % | 13.95 % | slow | extracted layout | missed, gates nothing |
-| -3 dB frequency at 100 uA | at least 100 MHz | 127 MHz | fast | extracted layout | met |
-| -3 dB frequency at 100 uA (stretch) | at least 250 MHz | 127 MHz | fast | extracted layout | missed, gates nothing |
-| -3 dB frequency at 100 uA, code 0 (own) | at least 100 MHz | 112 MHz | fast | extracted layout | met |
-| THD, 200 mVpp, 1 MHz, 100 uA | at most -40 dB | -45.6 dB | slow | extracted layout | met |
-| THD, 10 samples | at most -40 dB | -47.3 dB | tt, sample 7 | extracted layout | met |
+| gmT at 50 uA, code 12, tt | 0.425 to 0.575 mS | 0.470 mS | tt | extracted layout | met |
+| gmT at 50 uA, code 12, 27 C | 0.425 to 0.575 mS | 0.455 mS | slow | extracted layout | met |
+| gmT after trim | +/-2 % | +0.47 % | tt | extracted layout | met |
+| gmT after trim, 20 samples | +/-2 % | +0.59 % | tt, sample 20 | extracted layout | met |
+| untrimmed gmT, 20 samples | +/-15 % | -8.87 % | tt, sample 8 | extracted layout | met |
+| trim span up | at least 15 % | 15.47 % | fast | extracted layout | met |
+| trim span down | at most -15 % | -15.05 % | fast | extracted layout | met |
+| largest trim step, 20 samples | at most 1.499 % | 1.397 % | tt, sample 13 | extracted layout | met |
+| largest trim step, corners | at most 1.499 % | 1.405 % | slow | extracted layout | met |
+| linearity, 25 to 100 uA | at most 5 % | 3.64 % | slow | extracted layout | met |
+| linearity, 25 to 100 uA, 85 C and 1.62 V (own) | at most 5 % | 3.88 % | slow, 85 C, 1.62 V | extracted layout | met |
+| linearity, 10 to 100 uA (stretch) | at most 5 % | 13.98 % | slow | extracted layout | missed, gates nothing |
+| -3 dB frequency at 100 uA | at least 100 MHz | 126 MHz | fast | extracted layout | met |
+| -3 dB frequency at 100 uA (stretch) | at least 250 MHz | 126 MHz | fast | extracted layout | missed, gates nothing |
+| -3 dB frequency at 100 uA, code 0 (own) | at least 100 MHz | 111 MHz | fast | extracted layout | met |
+| THD, 200 mVpp, 1 MHz, 100 uA | at most -40 dB | -45.4 dB | slow | extracted layout | met |
+| THD, 10 samples | at most -40 dB | -45.4 dB | tt, sample 5 | extracted layout | met |
 | output CM error, 10 and 100 uA | +/-30 mV | -3.8 mV | fast, 100 uA | extracted layout | met |
-| output CM error, 20 samples | +/-30 mV | -8.8 mV | tt, 100 uA, sample 12 | extracted layout | met |
+| output CM error, 20 samples | +/-30 mV | -7.9 mV | tt, 100 uA, sample 20 | extracted layout | met |
 | CMFB phase margin | at least 55 deg | 62.7 deg | fast, 10 uA | extracted layout | met |
-| L CM loop phase margin | at least 55 deg | 65.9 deg | fast, 10 uA | extracted layout | met |
+| L CM loop phase margin | at least 55 deg | 65.7 deg | fast, 10 uA | extracted layout | met |
 | output CM error after a supply ramp | +/-30 mV | -3.8 mV | fast, 100 uA | extracted layout | met |
 | supply current at 100 uA, code 16 | at most 800 uA | 660 uA | tt | extracted layout | met |
-| model against transistors | at most 3 % | 1.63 % | fast, 25 uA | model and extracted layout | met |
-| peak output over 2 I_BE at the THD point (own) | at most 0.6 | 0.534 | slow | extracted layout | met |
-| A0 = gmT R_out at 10 uA (own) | at least 34 dB | 35.7 dB | slow | extracted layout | met |
-| A0 = gmT R_out at 100 uA (own) | at least 40 dB | 41.9 dB | slow | extracted layout | met |
+| model against transistors | at most 3 % | 1.60 % | fast, 25 uA | model and extracted layout | met |
+| peak output over 2 I_BE at the THD point (own) | at most 0.6 | 0.527 | slow | extracted layout | met |
+| A0 = gmT R_out at 10 uA (own) | at least 34 dB | 35.6 dB | slow | extracted layout | met |
+| A0 = gmT R_out at 100 uA (own) | at least 40 dB | 41.7 dB | slow | extracted layout | met |
 | peak V(IBE) during the supply ramp (own) | at most 1 V | 0.892 V | slow, 100 uA | extracted layout | met |
 | peak V(IREF) during the supply ramp (own) | at most 1 V | 0.944 V | slow, 10 uA | extracted layout | met |
 
@@ -235,15 +235,15 @@ table below gives their figures from the same runs (runs/signoff/NAME_report.jso
 
 | Configuration | Cell | Area | Row | Limit | Worst value | Netlist |
 |---|---|---|---|---|---|---|
-| gigota_core.toml | gigota_core | 29,203 um2 | gmT of the core with the bias and trim schematics | 0.425 to 0.575 mS | 0.542 mS (slow) | extracted core |
+| gigota_core.toml | gigota_core | 30,726 um2 | gmT of the core with the bias and trim schematics | 0.425 to 0.575 mS | 0.536 mS (slow) | extracted core |
 | gigota_bias.toml | gigota_bias | 5,085 um2 | tail copy ratio at 10 and 100 uA | 1.334 to 1.416 | 1.391 (fast, 10 uA) | extracted cell |
 | gigota_trim.toml | gigota_trim | 29,812 um2 | I_B2 at code 12 | 74.37 to 78.97 uA | 76.63 uA (fast) | extracted cell |
 | gigota_trim.toml | gigota_trim | | I_B2 at code 31 | 105.08 to 111.58 uA | 108.28 uA (fast) | extracted cell |
-| gigota_macro.toml | gigota | 84,272 um2 | gmT at 50 uA, 27 C, every process corner | 0.425 to 0.575 mS | 0.463 mS (slow) | whole macro extracted flat |
+| gigota_macro.toml | gigota | 84,518 um2 | gmT at 50 uA, 27 C, every process corner | 0.425 to 0.575 mS | 0.455 mS (slow) | whole macro extracted flat |
 
 All five configurations gave SIGNOFF PASS, with zero errors in Magic's rules
 and in the kit's KLayout deck on every cell, an LVS match on every cell, and
-the lef check of the top cell passed (15 pins, 307.86 x 273.735 um, no metal
+the lef check of the top cell passed (15 pins, 307.86 x 274.535 um, no metal
 outside a pin or an obstruction). The planted faults are caught: the CMFB
 pair's gates swapped in the core's layout script (output_cm and startup in
 gigota.toml, LVS in gigota_core.toml), the TRIM2 and TRIM1 pad labels
@@ -255,13 +255,13 @@ low-supply crossings, and C_L per side at tt and the slow corner, over the L
 node's budget), and no row.
 
 On the schematic, `signoff sim signoff/gigota.toml cm --corner C --schematic
---samples 0` at the three locked corners at commit aaff74b gave at least
-63.1 degrees for the CMFB loop and 67.7 degrees for the L loop (both at the
-fast corner and 10 uA). The extracted layout takes 0.4 degrees from the
+--samples 0` at the three locked corners at commit 13e4958 gave at least
+63.1 degrees for the CMFB loop and 67.6 degrees for the L loop (both at the
+fast corner and 10 uA). The extracted layout takes 0.5 degrees from the
 first and 1.9 degrees from the second.
 
 The figures below were printed by `make sim CORNER=tt TEMP=27 VDD=1.8` on
-2026-12-26 at commit aaff74b, on the extracted layout from make pex
+2026-12-26 at commit 13e4958, on the extracted layout from make pex
 (runs/sim_corners.txt, which also holds the slow and fast corners). R_out and
 C_out are per side with no DC load. C_out includes the CMFB's Miller and
 sense capacitors and the top cell's wires on each output, which count in
@@ -269,47 +269,49 @@ full for differential signals, so a filter's own capacitor adds to it.
 
 | Figure | 10 uA | 100 uA |
 |---|---|---|
-| A0 = gmT R_out | 36.6 dB | 46.4 dB |
-| R_out per side | 845 kOhm | 223 kOhm |
+| A0 = gmT R_out | 36.4 dB | 46.2 dB |
+| R_out per side | 840 kOhm | 221 kOhm |
 | C_out per side | | 1.59 pF |
-| CMFB phase margin | 66.4 deg | 72.3 deg |
-| L loop phase margin | 71.6 deg | 72.0 deg |
+| CMFB phase margin | 66.3 deg | 72.2 deg |
+| L loop phase margin | 71.5 deg | 72.0 deg |
 | output CM error | -0.3 mV | -3.1 mV |
 
-The same run printed gmT 0.479 mS at 50 uA, a -3 dB frequency of 140 MHz at
-100 uA (122 MHz at code 0), THD -48.2 dB, C_L = 257 fF and gm2 + G_L =
+The same run printed gmT 0.470 mS at 50 uA, a -3 dB frequency of 139 MHz at
+100 uA (121 MHz at code 0), THD -47.4 dB, C_L = 260 fF and gm2 + G_L =
 230 uS per side of node L (from a current injected into L), input noise
-30.3 nV/rtHz at 1 MHz (from .noise, with the two 500 ohm source resistors)
+30.6 nV/rtHz at 1 MHz (from .noise, with the two 500 ohm source resistors)
 and a supply current of 660 uA.
 
 Outside CI, the four crossings of process, temperature, supply and passives
 were run with `make sim` on the extracted layout and the schematic, with
 `make trim`, and with the bias cell's and the trim array's own benches on
-their extracted cells, with the linearity sweep, at commit aaff74b
+their extracted cells, with the linearity sweep, at commit 13e4958
 (runs/crossings.txt). Every figure holds except A0 at 100 uA at 85 C and
-1.62 V (31.9 and 34.0 dB), which is listed in signoff/pending. Linearity
-reads at most 4.13 % there (ss, 85 C, 1.62 V) and 4.72 % at ff, -40 C,
-1.62 V, the least margin of any crossing run. The trim procedure was run on 200 mismatch
+1.62 V (31.7 and 33.8 dB), which is listed in signoff/pending. Linearity
+reads at most 3.88 % there (ss, 85 C, 1.62 V) and 4.22 % at ff, -40 C, the
+least margin of any crossing run. The trim procedure was run on 200 mismatch
 samples at tt on the extracted layout, with every unit of the drawn trim
 array carrying its own mismatch, with `make trim-samples`
 (runs/trim_samples.txt): no sample misses a trim row, the least joint
-margin of the three trim rows is 0.091 points, and the untrimmed gmT has a
-mean of -4.3 % and a sigma of 1.38 %. `make trim-array` (runs/trim_array.txt, at commit aaff74b)
-leaves the built array 0.084 points over the three corners and 20 samples, and `make trim-unit` gives the LSB
-unit a sigma(I) / I of 0.379 % on the schematic (runs/trim_unit.txt).
+margin of the three trim rows is 0.084 points, and the untrimmed gmT has a
+mean of -6.2 % and a sigma of 1.32 %. `make trim-array`
+(runs/trim_array.txt, at commit 13e4958) leaves the built array 0.062
+points over the three corners and 20 samples, and `make trim-unit` gives
+the LSB unit a sigma(I) / I of 0.379 % on the schematic
+(runs/trim_unit.txt).
 
 The datasheet, doc/datasheet.rst, is written by `make datasheet`
 (tcl/datasheet.tcl) from its template doc/datasheet_template.rst and the
 records in runs/ only: the sign-off reports and tables (runs/signoff), the
 model at the five I_BE points (runs/model-check.csv), the long sweep
 (runs/sweep-ibe.csv) and the curves of `make characterise`
-(runs/characterise), all made at commit aaff74b on the extracted layout. Each of its figures names the run behind it and its
+(runs/characterise), all made at commit 13e4958 on the extracted layout. Each of its figures names the run behind it and its
 netlist. Its two main curves are below: gmT against I_BE from 10 to 100 uA at
 the untrimmed code at the three locked corners, on the extracted layout and
 on the model, and gmT against the trim code at the three locked corners on
 the extracted layout. In the long sweep every point from 24 uA up lies
 within 5 % of the line fitted from 25 to 100 uA at every corner; below that,
-6 points at tt, 7 at slow and 5 at fast lie outside it, as the stretch row
+6 points at tt, 7 at slow and 4 at fast lie outside it, as the stretch row
 linearity_wide records.
 
 ![gmT against I_BE](doc/datasheet/gmt_ibe.png)
@@ -448,52 +450,52 @@ clock and checks its settle interval, window, swap and decision counts.
 ### 6.3 Results
 
 Every figure below comes from `signoff run signoff/gigota_lpf.toml`
-started at commit 5b80140 on 2026-12-25 (its post scripts read tcl/lpf.tcl
-as mended in 72141ff, which changes no figure; the spec check took 68
-minutes on this machine, shared with other runs), at the three corners of
+started on the design of commit 13e4958 on 2026-12-26 and kept in
+runs/signoff/gigota_lpf_report.json and gigota_lpf_values.csv (the spec
+check took 53 minutes on this machine), at the three corners of
 gigota's specification (tt 1.8 V 27 C; slow ss 1.62 V -40 C with resistors
 and capacitors high; fast ff 1.98 V 85 C with them low) and over five
 fixed-seed mismatch samples at tt where the row asks. gigota's three leaves
 are simulated as extracted from their layouts, the filter's own blocks from
 their schematics, and the logic as its synthesised gates in Icarus. The
 filter is a first cut: lpf_function_typ, the row that must hold, is met, and
-the six rows missed stand in signoff/pending with their figures, with the
+the five rows missed stand in signoff/pending with their figures, with the
 logic's window row of signoff/gigota_lpf_cal.toml.
 
 | Row | Figure | Limit | Worst value | Where | Status |
 |---|---|---|---|---|---|
 | lpf_function_typ | calibrated f0 against f_CLK / 16 at 32 MHz, tt | +/-3 % | -0.34 % | tt | met |
-| lpf_f0 | the same at every corner | +/-3 % | +1.07 % | slow (tt -0.34, fast -0.19) | met |
-| lpf_f0_samples | the same over 5 samples | +/-3 % | -3.07 % | tt, sample 3 (-3.07 to +1.80) | missed, pending |
-| lpf_q | Q against 1 / sqrt(2) | +/-5 % | +2.06 % | fast | met |
-| lpf_q_samples | the same over 5 samples | +/-5 % | +2.48 % | tt, sample 4 | met |
-| lpf_gain | DC gain from steps of +/-50 mV | +/-0.5 dB | -0.059 dB | slow | met |
-| lpf_thd | THD at f0 / 4, 200 mVpp, 32 MHz | at most -40 dB | -36.3 dB | slow (tt -39.1, fast -40.3) | missed, pending |
-| lpf_thd_low | THD at f0 / 4, 200 mVpp, 16 MHz | at most -40 dB | -31.7 dB | slow (tt -34.3, fast -35.5) | missed, pending |
-| lpf_spur | tone at f_CLK, input at VCM, against 200 mVpp | at most -60 dB | -124.0 dB | fast | met |
-| lpf_supply | supply current, calibrating or in use | at most 2.6 mA | 2.46 mA | tt | met |
-| lpf_f0_range | calibrated f0 at 16 and 48 MHz | +/-3 % | +3.58 % | slow, 48 MHz (others -1.68 to +1.18) | missed, pending |
+| lpf_f0 | the same at every corner | +/-3 % | +1.24 % | slow (tt -0.34, fast -0.10) | met |
+| lpf_f0_samples | the same over 5 samples | +/-3 % | -1.99 % | tt, sample 1 (-1.99 to +0.33) | met |
+| lpf_q | Q against 1 / sqrt(2) | +/-5 % | +2.70 % | fast | met |
+| lpf_q_samples | the same over 5 samples | +/-5 % | +3.93 % | tt, sample 4 | met |
+| lpf_gain | DC gain from steps of +/-50 mV | +/-0.5 dB | -0.057 dB | slow | met |
+| lpf_thd | THD at f0 / 4, 200 mVpp, 32 MHz | at most -40 dB | -36.7 dB | slow (tt -39.3, fast -40.3) | missed, pending |
+| lpf_thd_low | THD at f0 / 4, 200 mVpp, 16 MHz | at most -40 dB | -31.9 dB | slow (tt -34.6, fast -35.8) | missed, pending |
+| lpf_spur | tone at f_CLK, input at VCM, against 200 mVpp | at most -60 dB | -124.3 dB | fast | met |
+| lpf_supply | supply current, calibrating or in use | at most 2.6 mA | 2.49 mA | tt | met |
+| lpf_f0_range | calibrated f0 at 16 and 48 MHz | +/-3 % | +3.42 % | slow, 48 MHz (others -1.68 to +1.11) | missed, pending |
 | lpf_cm | larger CM error of X1 and X2 | +/-30 mV | -2.43 mV | fast | met |
-| lpf_cm_samples | the same over 5 samples | +/-30 mV | -6.47 mV | tt, sample 2 | met |
-| lpf_cm_share | largest supply current of the three X1 cells over their mean | at most 1.2 | 1.007 | tt, sample 4 (1.000 at the corners) | met |
-| lpf_cm_margin | smaller phase margin of the X1 and X2 CM loops, code 400 | at least 55 deg | 68.1 deg | fast | met |
-| lpf_noise | output noise, 1 kHz to 8 MHz, code 400 | at most 130 uV | 126.8 uV | fast (tt 108.9) | met |
+| lpf_cm_samples | the same over 5 samples | +/-30 mV | -8.39 mV | tt, sample 1 | met |
+| lpf_cm_share | largest supply current of the three X1 cells over their mean | at most 1.2 | 1.000 | every corner (1.007 on tt sample 1, which the row does not judge) | met |
+| lpf_cm_margin | smaller phase margin of the X1 and X2 CM loops, code 400 | at least 55 deg | 67.8 deg | fast | met |
+| lpf_noise | output noise, 1 kHz to 8 MHz, code 400 | at most 130 uV | 128.5 uV | fast (tt 110.4) | met |
 | lpf_cal_time | periods from RST_N's release to DONE | at most 320 | 262.65 | every corner, 48 MHz | met |
-| lpf_cal_gm | calibrated gmT against 15.81 uS per MHz, 32 MHz | +/-3 % | +14.2 % | slow (tt -0.36, fast -12.1) | missed, pending: the target does not follow the corner's capacitance |
-| lpf_cal_gm_range | the same at 16 and 48 MHz | +/-3 % | +16.6 % | slow, 48 MHz (tt -1.40 and +1.14) | missed, pending, as lpf_cal_gm |
+| lpf_cal_gm | calibrated gmT against 15.81 uS per MHz, 32 MHz | +/-3 % | +14.7 % | slow (tt +0.03, fast -11.6) | missed, pending: the target does not follow the corner's capacitance |
+| lpf_cal_gm_range | the same at 16 and 48 MHz | +/-3 % | +16.8 % | slow, 48 MHz (tt -1.15 and +1.45) | missed, pending, as lpf_cal_gm |
 | cal_bench | failures of the logic's self-checking testbench | 0 | 0 | RTL and gates | met |
 | cal_reset | unknown outputs after reset | 0 | 0 | RTL and gates | met |
 | lpf_logic_window (gigota_lpf_cal) | window on the logic's transistors, 48 MHz | 15.9 to 16.1 periods | 14.999 | slow (15.999 at tt and fast) | missed, pending |
 
 The planted fault of the chopper's swap one period late in the RTL is
 caught by cal_bench. The planted fault of one CH unit short moves the
-calibrated gmT by about -8 % at tt, but sign-off cannot count it as caught
+calibrated gmT by about -7 % at tt, but sign-off cannot count it as caught
 while lpf_cal_gm fails at slow and fast without it, so it stands in
-signoff/pending too (doc/failures.rst, 6.18). make lpf-sim on a fresh clone
-gives the same figures at tt with gigota extracted (runs/lpf_sim_tt.txt,
-35 minutes on this machine). The calibration window's terms, measured on
-the lpf_window bench before CH was last sized, are in runs/lpf_cal.txt (make
-lpf-terms, with the earlier CH of 31.5 um units).
+signoff/pending too (doc/failures.rst, 6.18). make lpf-sim gives the same
+figures at tt with gigota extracted (runs/lpf_sim_tt.txt, 19 minutes on
+this machine, shared with other runs). The calibration window's terms,
+measured on the lpf_window bench before CH was last sized, are in
+runs/lpf_cal.txt (make lpf-terms, with the earlier CH of 31.5 um units).
 
 A user holds RST_N low for 6 us after VDD and IREF are up: each gigota's
 IREF node charges from its 10 uA and settles only then (doc/failures.rst,
