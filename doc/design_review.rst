@@ -396,6 +396,12 @@ run at the three locked corners by ``signoff run``.
        gain (tcl/lpf.tcl).
      - tests/lpf.test: a response with a known answer, one with f0 2.5 %
        high, one with f0 and Q both low, and missing or garbled records.
+   * - R39
+     - Found after the review: filter f0 is a 200 mVpp figure; at small
+       signal it reads +3.92 % at slow.
+     - minor
+     - README states both; trim supply and serial frame written down.
+     - runs/lpf_f0_small_signal.txt.
 
 In the whole ``signoff run signoff/gigota_lpf.toml`` that the README's
 section 6 reports, lpf_function_typ, lpf_f0 and its samples (R30), lpf_q

@@ -200,7 +200,7 @@ each corner, with the whole macro on the extracted layout.
 |---|---|---|---|---|---|
 | gmT at 50 uA, code 12, tt | 0.425 to 0.575 mS | 0.470 mS | tt | extracted layout | met |
 | gmT at 50 uA, code 12, 27 C | 0.425 to 0.575 mS | 0.455 mS | slow | extracted layout | met |
-| gmT after trim | +/-2 % | +0.47 % | tt | extracted layout | met |
+| gmT after trim at the corner's own supply | +/-2 % | +0.47 % | tt | extracted layout | met |
 | gmT after trim, 20 samples | +/-2 % | +0.59 % | tt, sample 20 | extracted layout | met |
 | untrimmed gmT, 20 samples | +/-15 % | -8.87 % | tt, sample 8 | extracted layout | met |
 | trim span up | at least 15 % | 15.47 % | fast | extracted layout | met |
@@ -305,8 +305,8 @@ The datasheet, doc/datasheet.rst, is written by `make datasheet`
 records in runs/ only: the sign-off reports and tables (runs/signoff), the
 model at the five I_BE points (runs/model-check.csv), the long sweep
 (runs/sweep-ibe.csv) and the curves of `make characterise`
-(runs/characterise), all made at commit 13e4958 on the extracted layout. Each of its figures names the run behind it and its
-netlist. Its two main curves are below: gmT against I_BE from 10 to 100 uA at
+(runs/characterise), all made at commit 13e4958 on the extracted layout.
+Each of its figures names the run behind it and its netlist. Its two main curves are below: gmT against I_BE from 10 to 100 uA at
 the untrimmed code at the three locked corners, on the extracted layout and
 on the model, and gmT against the trim code at the three locked corners on
 the extracted layout. In the long sweep every point from 24 uA up lies
@@ -376,8 +376,11 @@ periods with a 50 mV input from a resistor string, chopped at the middle of
 the window, and a latched comparator sets V_H against a 250 mV tap of the
 same string. A successive-approximation search over a 10-bit I_BE DAC
 (six coarse bits of 2 uA, four fine bits of 0.125 uA) makes ten such
-decisions, about 263 clock periods, and freezes the code; the DAC's five
-matched PMOS sources give the same I_BE to GM and to the four filter cells,
+decisions, about 263 clock periods, and freezes the code. The code holds
+until the next release of RST_N, rising edge of CAL or serial load, so f0
+follows gmT's drift with temperature (datasheet section 4.5), and the filter
+is calibrated again after a change of temperature. The DAC's five matched
+PMOS sources give the same I_BE to GM and to the four filter cells,
 so f0 rests on a ratio of resistors, a ratio of capacitors and a count of
 clock periods. G1, G2 and G3 share one CM amplifier through gigota's PCMFB
 pin. The logic is synthesisable SystemVerilog, synthesised onto
@@ -428,6 +431,12 @@ order. It is not drawn, so it has no sides or layers yet.
 | SEN, SDI, SDO | input, input, output | 0 or VDD | serial read and load of the 10-bit code, clocked by CLK |
 | VDD, VSS | supply | 1.62 to 1.98 V, 0 V | one supply for the analog cells and the logic |
 
+A frame holds SEN high for exactly 11 rising edges of CLK. SDI at the first
+edge is 1 to load and 0 to read, and the code follows MSB first on the next
+ten. SDO gives CODE9 to CODE0 after edges 1 to 10. A load reaches the code,
+and raises DONE, on the second rising edge after SEN falls, and a frame of
+any other length loads nothing.
+
 ### 6.2 Cells
 
 | Cell | Source | Contents |
@@ -462,10 +471,15 @@ filter is a first cut: lpf_function_typ, the row that must hold, is met, and
 the five rows missed stand in signoff/pending with their figures, with the
 logic's window row of signoff/gigota_lpf_cal.toml.
 
+The f0 figures are those of a 200 mVpp sine. At small signal the calibrated
+f0 lies higher, and fails +/-3 % at slow and fast: the -90 degree point of
+the calibrated filter reads +2.37 % at tt, +3.92 % at slow and +3.05 % at
+fast at 32 MHz (runs/lpf_f0_small_signal.txt, outside CI, gigota extracted).
+
 | Row | Figure | Limit | Worst value | Where | Status |
 |---|---|---|---|---|---|
 | lpf_function_typ | calibrated f0 against f_CLK / 16 at 32 MHz, tt | +/-3 % | -0.34 % | tt | met |
-| lpf_f0 | the same at every corner | +/-3 % | +1.24 % | slow (tt -0.34, fast -0.10) | met |
+| lpf_f0 | the same at every corner | +/-3 % | +1.24 % | slow (tt -0.34, fast -0.10) | met at 200 mVpp only |
 | lpf_f0_samples | the same over 5 samples | +/-3 % | -1.99 % | tt, sample 1 (-1.99 to +0.33) | met |
 | lpf_q | Q against 1 / sqrt(2) | +/-5 % | +2.70 % | fast | met |
 | lpf_q_samples | the same over 5 samples | +/-5 % | +3.93 % | tt, sample 4 | met |
@@ -511,8 +525,10 @@ with a 48 MHz clock (doc/failures.rst, 6.16).
   lpf_range calibrate the whole filter, then stop the clock through DC
   steps of +/-50 mV, a 200 mVpp sine at f_CLK / 16 and one at f0 / 4, and
   run it again through a quiet segment for the clock tone. f0 and Q are
-  solved together from the complex response at f_CLK / 16 with the DC gain
-  (tcl/lpf.tcl, with its tcltest cases in tests/lpf.test).
+  solved together from the complex response of a 200 mVpp sine at
+  f_CLK / 16 with the DC gain, where the cells' compression lowers f0 below
+  its small-signal value (tcl/lpf.tcl, with its tcltest cases in
+  tests/lpf.test).
 - lpf_cm loads code 400 through the serial port, measures the CM errors of
   X1 and X2 and the three X1 cells' supply currents closed loop, and then
   breaks both CM loops at gigota_open's seam pins for their margins. Its
@@ -561,5 +577,5 @@ CI prints.
 | tcl/ | measurement code (raw reader, THD, line fit, trim search, trim samples, wire loads, LEF reader, the filter's f0 and Q solver), make sim and make lpf-sim, the window terms (make lpf-terms), the gate typer, the header writer, the model fit, the long sweep, the characterisation, the sign-off recorder and the datasheet writer |
 | tests/ | tcltest suite, test cases and the planted faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| runs/ | records of runs outside CI: crossings, the calibration window's terms (lpf_cal.txt), the 200-sample trim, the trim array search, the LSB unit, OTA2's device bench, the model at the locked corners, the long sweep, the characterisation, and the last sign-off reports and tables with the top cell's pins |
+| runs/ | records of runs outside CI: crossings, the calibration window's terms (lpf_cal.txt), the filter at tt (lpf_sim_tt.txt) and its small-signal f0 (lpf_f0_small_signal.txt), the 200-sample trim, the trim array search, the LSB unit, OTA2's device bench, the model at the locked corners, the long sweep, the characterisation, and the last sign-off reports and tables with the top cell's pins |
 | doc/ | the datasheet (generated from its template) and its plots, design review, design failures and the pictures of the macro and the core |
