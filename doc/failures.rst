@@ -917,3 +917,16 @@ unit short, which sign-off cannot count as caught while the row fails
 without it. The bench's target must scale with the corner's C1 and C2
 (their MIM part measured in the same run); until then lpf_cal_gm,
 lpf_cal_gm_range and the fault stand in signoff/pending.
+
+6.19 Calibrated f0 higher at small signal
+-----------------------------------------
+
+lpf_tran solves f0 from a 200 mVpp sine at f_CLK / 16, where the cells'
+compression lowers the solved f0, so the calibration centres that
+large-signal figure. With the calibrated code held (tt 429, slow 416, fast
+427 at 32 MHz) and gigota extracted, the -90 degree point of an AC analysis
+reads +2.37 % at tt, +3.92 % at slow and +3.05 % at fast, against -0.34,
++1.24 and -0.10 % at 200 mVpp (runs/lpf_f0_small_signal.txt). Nothing was
+changed in this first cut. README section 6.3 marks lpf_f0 as met at
+200 mVpp only. Centring the calibration on the small-signal f0, or a row
+that measures it, is the way open.
