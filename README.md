@@ -306,13 +306,14 @@ records in runs/ only: the sign-off reports and tables (runs/signoff), the
 model at the five I_BE points (runs/model-check.csv), the long sweep
 (runs/sweep-ibe.csv) and the curves of `make characterise`
 (runs/characterise), all made at commit 13e4958 on the extracted layout.
-Each of its figures names the run behind it and its netlist. Its two main curves are below: gmT against I_BE from 10 to 100 uA at
-the untrimmed code at the three locked corners, on the extracted layout and
-on the model, and gmT against the trim code at the three locked corners on
-the extracted layout. In the long sweep every point from 24 uA up lies
-within 5 % of the line fitted from 25 to 100 uA at every corner; below that,
-6 points at tt, 7 at slow and 4 at fast lie outside it, as the stretch row
-linearity_wide records.
+Each of its figures names the run behind it and its netlist. Its two main
+curves are below: gmT against I_BE from 10 to 100 uA at the untrimmed code
+at the three locked corners, on the extracted layout and on the model, and
+gmT against the trim code at the three locked corners on the extracted
+layout. In the long sweep every point from 24 uA up lies within 5 % of the
+line fitted from 25 to 100 uA at every corner; below that, 6 points at tt, 7
+at slow and 4 at fast lie outside it, as the stretch row linearity_wide
+records.
 
 ![gmT against I_BE](doc/datasheet/gmt_ibe.png)
 
